@@ -1,5 +1,5 @@
 * Invela analog core
-.subckt invela_core VDDA VSS pd byp core_ok isnk0 isnk1 isnk2 isrc
+.subckt invela_core VDDA VDDD VSS pd byp core_ok isnk0 isnk1 isnk2 isrc
 
 * Enable buffers
 * en follows pd directly, not through the synchroniser, so the core starts at once

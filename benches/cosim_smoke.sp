@@ -3,22 +3,22 @@ Wake sequencer co-simulation smoke test
 .include $ROOT/analog/wake_sequencer_cosim.spice
 
 * Supply the logic
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 
 * Clock at 1 MHz, rising at 0.5 us, 1.5 us and so on
-vclk clk_src 0 PULSE(0 {vdd} 0.5u 10n 10n 490n 1u)
+vclk clk_src 0 PULSE(0 {vddd} 0.5u 10n 10n 490n 1u)
 rclk clk_src clk 1k
 
 * Release reset, then power-down, and cycle power-down at 20 us
-vrst rst_src 0 PWL(0 0 2u 0 2.1u {vdd})
+vrst rst_src 0 PWL(0 0 2u 0 2.1u {vddd})
 rrst rst_src rst_n 1k
-vpd pd_src 0 PWL(0 {vdd} 3u {vdd} 3.1u 0 20u 0 20.1u {vdd} 22u {vdd} 22.1u 0)
+vpd pd_src 0 PWL(0 {vddd} 3u {vddd} 3.1u 0 20u 0 20.1u {vddd} 22u {vddd} 22.1u 0)
 rpd pd_src pd 1k
 
 * Raise core_ok once, then after the power-down cycle in two pulses
 * whose first ends mid-count
-vok ok_src 0 PWL(0 0 5u 0 5.1u {vdd} 20u {vdd} 20.1u 0
-+ 24u 0 24.1u {vdd} 29u {vdd} 29.1u 0 31u 0 31.1u {vdd})
+vok ok_src 0 PWL(0 0 5u 0 5.1u {vddd} 20u {vddd} 20.1u 0
++ 24u 0 24.1u {vddd} 29u {vddd} 29.1u 0 31u 0 31.1u {vddd})
 rok ok_src core_ok 1k
 
 xseq vddd 0 clk rst_n pd core_ok byp ready wake_sequencer

@@ -6,11 +6,12 @@
 * pd releases after a settled power-down. The bypass stays closed: no DC current flows
 * in R_f, so the outputs equal the operating ones and settle in microseconds, not R_f C_f.
 vsup supply 0 {vdd}
-vpd pd_src 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.6u 0)
-vbyp byp_src 0 {vdd}
+vdig vddd 0 {vddd}
+vpd pd_src 0 dc {vddd} pwl(0 {vddd} 0.5u {vddd} 0.6u 0)
+vbyp byp_src 0 {vddd}
 
 * Copy at the compliance edges: sinks at 0.4 V, source pad at 1.2 V
-xcmp vdda 0 pd byp ok_c c0 c1 c2 c3 invela_core
+xcmp vdda vddd 0 pd byp ok_c c0 c1 c2 c3 invela_core
 vc0 c0 0 0.4
 vc1 c1 0 0.4
 vc2 c2 0 0.4

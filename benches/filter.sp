@@ -15,7 +15,7 @@ vlp vsup lp dc {drop_p}
 rlp lp in_p 10k
 
 * Bypass control from the bridge, falling at 2 us
-vbyp bs 0 dc {vdd} pulse({vdd} 0 2u 100n 100n 1 2)
+vbyp bs 0 dc {vddd} pulse({vddd} 0 2u 100n 100n 1 2)
 rbyp bs byp 2k
 
 * Both filters as placed in the top level

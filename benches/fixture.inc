@@ -1,7 +1,7 @@
 * Macro with its inputs and loads
-* Benches drive supply, pd_src and byp_src. The sequencer's bridge is modelled by byp's 2 kOhm.
+* Benches drive supply, vddd, pd_src and byp_src. The sequencer's bridge is modelled by byp's 2 kOhm.
 .include $ROOT/benches/loads.inc
-xdut vdda 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
+xdut vdda vddd 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
 xload supply isnk0 isnk1 isnk2 isrc bench_loads
 vidd supply vdda 0
 rpd pd_src pd 1k

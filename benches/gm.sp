@@ -8,8 +8,9 @@ vgmr gmr_ref 0 {gmr_typ}
 
 * Supply and controls
 vsup supply 0 {vdd}
-vpd pd_src 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.6u 0)
-vbyp byp_src 0 {vdd}
+vdig vddd 0 {vddd}
+vpd pd_src 0 dc {vddd} pwl(0 {vddd} 0.5u {vddd} 0.6u 0)
+vbyp byp_src 0 {vddd}
 
 * Sink-biased copy of the core NMOS on vbn
 egm gcopy 0 xdut.vbn 0 1

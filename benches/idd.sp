@@ -4,8 +4,9 @@
 
 * Supply and controls: wake from power-down, bypass opens at 8 us
 vsup supply 0 {vdd}
-vpd pd_src 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.6u 0)
-vbyp byp_src 0 dc {vdd} pwl(0 {vdd} 8u {vdd} 8.1u 0)
+vdig vddd 0 {vddd}
+vpd pd_src 0 dc {vddd} pwl(0 {vddd} 0.5u {vddd} 0.6u 0)
+vbyp byp_src 0 dc {vddd} pwl(0 {vddd} 8u {vddd} 8.1u 0)
 
 .control
 set num_threads=1

@@ -4,8 +4,9 @@
 
 * Supply and controls
 vsup supply 0 {vdd}
-vpd pd_src 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.6u 0)
-vbyp byp_src 0 {vdd}
+vdig vddd 0 {vddd}
+vpd pd_src 0 dc {vddd} pwl(0 {vddd} 0.5u {vddd} 0.6u 0)
+vbyp byp_src 0 {vddd}
 
 .control
 set num_threads=1

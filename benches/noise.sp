@@ -2,8 +2,9 @@
 .include $ROOT/analog/invela_core.spice
 
 * Macro in operation, bypass open
-xdut vdda 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
+xdut vdda vddd 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
 vsup vdda 0 dc {vdd} ac 0
+vdig vddd 0 {vddd}
 vpd pd 0 0
 vbyp byp 0 0
 

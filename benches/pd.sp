@@ -4,8 +4,9 @@
 
 * Supply and controls: power-down held, bypass closed as the sequencer holds it
 vsup supply 0 {vdd}
-vpd pd_src 0 {vdd}
-vbyp byp_src 0 {vdd}
+vdig vddd 0 {vddd}
+vpd pd_src 0 {vddd}
+vbyp byp_src 0 {vddd}
 
 .control
 set num_threads=1

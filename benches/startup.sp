@@ -4,25 +4,26 @@
 .include $ROOT/benches/loads.inc
 
 * Macro and sequencer, wired as the top level
-xdut vdda 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
-xseq vdda 0 clk rst_n pd core_ok byp ready wake_sequencer
+xdut vdda vddd 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
+xseq vddd 0 clk rst_n pd core_ok byp ready wake_sequencer
 xload supply isnk0 isnk1 isnk2 isrc bench_loads
 cready ready 0 20f
 
 * Settled reference with the bypass held closed, as in the wake-up bench
-xref vdda 0 pd byp_ref ok_ref r0 r1 r2 r3 invela_core
+xref vdda vddd 0 pd byp_ref ok_ref r0 r1 r2 r3 invela_core
 xrload supply r0 r1 r2 r3 bench_loads
-rbyp_ref supply byp_ref 2k
+rbyp_ref vddd byp_ref 2k
 
 * Supply ramps from 0 V over 1 ms with power-down released throughout
 * rst_n stays low until the ramp ends, so the count starts only then
 vsup supply 0 dc 0 pwl(0 0 1m {vdd})
 vidd supply vdda 0
+vddd vddd 0 {vddd}
 vpd pd_src 0 0
 rpd pd_src pd 1k
-vrst rst_src 0 pwl(0 0 1m 0 1.0001m {vdd})
+vrst rst_src 0 pwl(0 0 1m 0 1.0001m {vddd})
 rrst rst_src rst_n 1k
-vclk clk_src 0 pulse(0 {vdd} 0.25u 10n 10n 490n 1u)
+vclk clk_src 0 pulse(0 {vddd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 1k
 
 * noopiter: from an all-zero start the first Newton pass drives the res_xhigh_po

@@ -4,8 +4,9 @@
 
 * Supply steps down 0.1 V at 10 us and back at 20 us, 100 ns edges
 vsup supply 0 dc {vdd} pwl(0 {vdd} 10u {vdd} 10.1u {vdd-0.1} 20u {vdd-0.1} 20.1u {vdd})
-vpd pd_src 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.6u 0)
-vbyp byp_src 0 {vdd}
+vdig vddd 0 {vddd}
+vpd pd_src 0 dc {vddd} pwl(0 {vddd} 0.5u {vddd} 0.6u 0)
+vbyp byp_src 0 {vddd}
 
 * Core current through a sink-biased copy of the core NMOS on vbn
 egm gcopy 0 xdut.vbn 0 1

@@ -5,8 +5,9 @@
 * Supply and controls
 * The bench sweeps its own supply, so the corner's vdd is not used for VDDA
 vsup supply 0 1.8
-vpd pd_src 0 dc {vdd} pwl(0 {vdd} 0.5u {vdd} 0.6u 0)
-vbyp byp_src 0 {vdd}
+vdig vddd 0 {vddd}
+vpd pd_src 0 dc {vddd} pwl(0 {vddd} 0.5u {vddd} 0.6u 0)
+vbyp byp_src 0 {vddd}
 
 .control
 set num_threads=1
@@ -16,8 +17,6 @@ optran 0 0 0 100n 20u 0
 * 1.52 V last: the droop's floor, for the P feed's headroom only
 foreach supply 1.62 1.8 1.98 1.52
   alter vsup dc=$supply
-  alter vpd pwl = [ 0 $supply 0.5u $supply 0.6u 0 ]
-  alter vbyp dc=$supply
   tran 20n 10u
   meas tran a0 avg i(v.xload.vs0) from=9u to=10u
   meas tran a1 avg i(v.xload.vs1) from=9u to=10u

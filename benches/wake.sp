@@ -4,7 +4,7 @@
 .include $ROOT/benches/loads.inc
 
 * Macro and sequencer, wired as the top level
-xdut vdda 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
+xdut vdda vddd 0 pd byp core_ok isnk0 isnk1 isnk2 isrc invela_core
 xseq vddd 0 clk rst_n pd core_ok byp ready wake_sequencer
 xload supply isnk0 isnk1 isnk2 isrc bench_loads
 cready ready 0 20f
@@ -13,23 +13,23 @@ cready ready 0 20f
 * No DC current flows in R_f, so its end value is the macro's settled value, reached
 * in microseconds instead of R_f C_f. An op cannot serve: Icarus runs once a
 * session, and Newton misses this core's op without gmin stepping.
-xref vdda 0 pd byp_ref ok_ref r0 r1 r2 r3 invela_core
+xref vdda vddd 0 pd byp_ref ok_ref r0 r1 r2 r3 invela_core
 xrload supply r0 r1 r2 r3 bench_loads
-vbyp_ref byp_src 0 {vdd}
+vbyp_ref byp_src 0 {vddd}
 rbyp_ref byp_src byp_ref 2k
 
 * Supply: 0.1 V droop with 100 ns edges from 6 us to 16 us after release
 * The bypass opens inside the droop, and the supply recovers after it
 vsup supply 0 dc {vdd} pwl(0 {vdd} 11u {vdd} 11.1u {vdd-0.1} 21u {vdd-0.1} 21.1u {vdd})
 vidd supply vdda 0
-vddd vddd 0 {vdd}
+vddd vddd 0 {vddd}
 
 * Logic inputs through 1 kOhm: pd releases at 5 us after a settled power-down
-vpd pd_src 0 dc {vdd} pwl(0 {vdd} 5u {vdd} 5.1u 0)
+vpd pd_src 0 dc {vddd} pwl(0 {vddd} 5u {vddd} 5.1u 0)
 rpd pd_src pd 1k
-vrst rst_src 0 {vdd}
+vrst rst_src 0 {vddd}
 rrst rst_src rst_n 1k
-vclk clk_src 0 pulse(0 {vdd} 0.25u 10n 10n 490n 1u)
+vclk clk_src 0 pulse(0 {vddd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 1k
 
 .control

@@ -10,3 +10,4 @@ vdd = 1.62
 temp = 105
 res = "low"
 cap = "low"
+params = {vddd = 1.98}
