@@ -1,5 +1,5 @@
-* Core start-up
-.subckt startup VDDA VSS en enb vbn vbp vcn vcp core_ok
+* Core start-up and headroom check
+.subckt startup VDDA VSS en enb vbn vbp vcn vcp vgn_ref ibias core_ok
 
 * Sense: NMOS copy of MN1 on vbn and vcn, about 1/16 of the core
 * vbn rises only when current flows through both core cascodes, and no kick drives it
@@ -28,13 +28,49 @@ xkbp vbp kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 xkcp vcp kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkcn vcn kickb VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* core_ok = nor(kr, enb)
+* Headroom replica, 1/8 of the core current: the iref_n copy on vbp and vcp into an N diode
+* A starved copy pulls vgr below vgn_ref, so the replica P feed below loses current too.
+xhp4 h4 vbp VDDA VDDA sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhpc4 vgr vcp h4 VDDA sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xhnc vgr ibias hnd VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
+xhnu hnd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
+
+* Replica P feed on vgr and ibias, sinking from a P diode
+* The margin resistor drops about 0.45 V at tt, of which 0.08 V stands for the P diode's
+* degeneration, so the replica's cascode leaves saturation while the array's P feed still
+* has headroom. Its drop is a multiple of the core's I R_core, so it holds over process.
+xhfc hn ibias hfd VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
+xhfu hfd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
+xrmargin hg hn VSS sky130_fd_pr__res_high_po_0p35 l=330
+xhpd hg hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+
+* Comparator: the replica's current against a core copy on vbn
+* Pull-ups of 1.25 and, once through, 0.14 times the replica's current: it must reach
+* 0.8 of the core's share to pass and fall under 0.72 of it to drop out. That is VDDA
+* rising through 1.50 to 1.53 V and falling through 1.37 to 1.41 V over the corners,
+* clear of the 1.52 V droop floor.
+xhcu hd hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=9.4 l=2 ad=2.73 as=2.73 pd=19.38 ps=19.38
+xhch hh hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3 as=0.3 pd=2.98 ps=2.98
+xhcs hd hdb hh VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xhcd hd vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.81 as=1.81 pd=13.08 ps=13.08
+
+* Comparator output, held low in power-down
+xhoff hd enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhi1 hdb hd VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhi2 hdb hd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* core_ok = nor(kr, enb, hdb)
 xok1 ok1 kr VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xok2 core_ok enb ok1 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xok3 core_ok kr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xok4 core_ok enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xok2 ok2 enb ok1 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xok3 core_ok hdb ok2 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xok4 core_ok kr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xok5 core_ok enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xok6 core_ok hdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Wire loads (estimates)
 cw_kr kr VSS 5f
 cw_ok core_ok VSS 10f
+cw_hd hd VSS 5f
+cw_hg hg VSS 10f
+cw_vgr vgr VSS 5f
 .ends startup

@@ -14,14 +14,15 @@ xref vdda vddd 0 pd byp_ref ok_ref r0 r1 r2 r3 invela_core
 xrload supply r0 r1 r2 r3 bench_loads
 rbyp_ref vddd byp_ref 2k
 
-* Supply ramps from 0 V over 1 ms with power-down released throughout
-* rst_n stays low until the ramp ends, so the count starts only then
+* VDDA ramps from 0 V over 1 ms with power-down released throughout
+* VDDD is up and rst_n high from the start, so the sequencer counts whenever core_ok
+* is high: only core_ok's headroom check keeps the bypass closed during the ramp.
 vsup supply 0 dc 0 pwl(0 0 1m {vdd})
 vidd supply vdda 0
 vddd vddd 0 {vddd}
 vpd pd_src 0 0
 rpd pd_src pd 1k
-vrst rst_src 0 pwl(0 0 1m 0 1.0001m {vddd})
+vrst rst_src 0 {vddd}
 rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 1k
@@ -33,7 +34,7 @@ rclk clk_src clk 1k
 .control
 set num_threads=1
 save i(v.xload.vs0) i(v.xload.vs1) i(v.xload.vs2) i(v.xload.vs3)
-+ i(v.xrload.vs0) i(v.xrload.vs1) i(v.xrload.vs2) i(v.xrload.vs3) v(byp) v(core_ok)
++ i(v.xrload.vs0) i(v.xrload.vs1) i(v.xrload.vs2) i(v.xrload.vs3) v(byp) v(core_ok) v(vdda) v(vddd)
 + @m.xdut.xstartup.xkbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xkcp.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xstartup.xkcn.msky130_fd_pr__pfet_01v8[id]
 tran 20n 1.02m 0 100n
@@ -51,9 +52,15 @@ let err_pct = vecmax(err) * 100
 let inject_na = (abs(@m.xdut.xstartup.xkbp.msky130_fd_pr__nfet_01v8[id][n])
 + + abs(@m.xdut.xstartup.xkcp.msky130_fd_pr__nfet_01v8[id][n])
 + + abs(@m.xdut.xstartup.xkcn.msky130_fd_pr__pfet_01v8[id][n])) * 1e9
-meas tran t_ok when v(core_ok)=0.9 rise=1
+
+* VDDA when core_ok rises and when the bypass last opens
+meas tran v_logic find v(vddd) at=1u
+let half = 0.5 * v_logic
+meas tran t_ok when v(core_ok)=half rise=1
+meas tran vdda_ok_v find v(vdda) when v(core_ok)=half rise=1
+meas tran vdda_open_v find v(vdda) when v(byp)=half fall=last
 let core_ok_us = t_ok * 1e6
 let isink0_ua = -i(v.xload.vs0)[n] * 1e6
-print err_pct inject_na core_ok_us isink0_ua
+print err_pct inject_na core_ok_us vdda_ok_v vdda_open_v isink0_ua
 .endc
 .end

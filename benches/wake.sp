@@ -32,6 +32,10 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 1k
 
+* noopiter: the first Newton pass drives the res_xhigh_po B sources out of range for
+* sqrt at ss, -40 C and ff, 105 C; gmin stepping from the start avoids it.
+.options noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
