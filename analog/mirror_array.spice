@@ -2,25 +2,25 @@
 .subckt mirror_array VDDA VSS en enb iref_n ibias vgn_ref vgp_ref vgn vgp isnk0 isnk1 isnk2 isrc
 
 * N reference diode, taken over its cascode
-* Units 30/2 in moderate inversion, 7.5 kOhm degeneration: Gm about 70 uS at tt
+* Units 30/2 in moderate inversion, 7.7 kOhm degeneration: Gm about 70 uS at tt
 xnrc iref_n ibias nrd VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xnru nrd vgn_ref nrs VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-* Degeneration: 112 um2 of body for 0.3% matching
-xnrr nrs VSS VSS sky130_fd_pr__res_high_po w=2.2 l=51
+* Degeneration: 190 um2 of body for 0.3% matching, at a drawable width
+xnrr nrs VSS VSS sky130_fd_pr__res_high_po_2p85 l=66.7
 
 * Sinks
 xs0c isnk0 ibias s0d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs0u s0d vgn s0s VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xs0r s0s VSS VSS sky130_fd_pr__res_high_po w=2.2 l=51
+xs0r s0s VSS VSS sky130_fd_pr__res_high_po_2p85 l=66.7
 xs1c isnk1 ibias s1d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs1u s1d vgn s1s VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xs1r s1s VSS VSS sky130_fd_pr__res_high_po w=2.2 l=51
+xs1r s1s VSS VSS sky130_fd_pr__res_high_po_2p85 l=66.7
 xs2c isnk2 ibias s2d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs2u s2d vgn s2s VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xs2r s2s VSS VSS sky130_fd_pr__res_high_po w=2.2 l=51
+xs2r s2s VSS VSS sky130_fd_pr__res_high_po_2p85 l=66.7
 
 * P reference diode, taken over its cascode
-xprr VDDA prs VDDA sky130_fd_pr__res_high_po w=2.2 l=51
+xprr VDDA prs VDDA sky130_fd_pr__res_high_po_2p85 l=66.7
 xpru prd vgp_ref prs VDDA sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xprc vgp_ref vcpa prd VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
@@ -29,24 +29,28 @@ xprc vgp_ref vcpa prd VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=1
 * the deviation from the mean
 xpfc vgp_ref ibias pfd VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xpfu pfd vgn_ref pfs VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xpfr pfs VSS VSS sky130_fd_pr__res_high_po w=2.2 l=51
+xpfr pfs VSS VSS sky130_fd_pr__res_high_po_2p85 l=66.7
 
 * Source
-xsrr VDDA srs VDDA sky130_fd_pr__res_high_po w=2.2 l=51
+xsrr VDDA srs VDDA sky130_fd_pr__res_high_po_2p85 l=66.7
 xsru srd vgp srs VDDA sky130_fd_pr__pfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xsrc isrc vcpa srd VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
-* N cascode bias: the core's quarter current into a replica diode over 4 Rs plus a Vds allowance
+* N cascode bias: a full copy of the core current into a replica unit over R plus a Vds allowance
 * It must not come from vgp_ref: the P feed's cascode would then latch the array off
-xbnd ibias ibias bnr VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-* Resistor drop tracks the core's PTAT current, like the unit's saturation voltage
-xbnrr bnr VSS VSS sky130_fd_pr__res_high_po w=0.5 l=128
+xbnd ibias ibias bnr VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* 2.7 R at the degeneration's width, so the allowance tracks the unit's IR drop over poly
+* corners. The sink unit keeps 40 mV or more, which holds its noise, and the cascode 23 mV.
+xbnrr bnr VSS VSS sky130_fd_pr__res_high_po_2p85 l=183
 
-* P cascode bias: N copy out of a replica diode under a resistor of 4 Rs plus a Vds allowance
-xbprr VDDA bpr VDDA sky130_fd_pr__res_high_po w=0.5 l=135
-xbpd vcpa vcpa bpr VDDA sky130_fd_pr__pfet_01v8 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-* No degeneration on this sink: vcpa sits near 0.15 V at ss, -40 C, 1.52 V
-xbpu vcpa vgn_ref VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* P cascode bias: a replica of the source cascode under 2.7 R, fed by a degenerated N unit copy
+* The undegenerated sink that fed it before drifted against the core current over
+* temperature and skewed process, and left 4.7 mV on the source unit at ss, -40 C with
+* low-resistance poly.
+xbprr VDDA bpr VDDA sky130_fd_pr__res_high_po_2p85 l=184
+xbpd vcpa vcpa bpr VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xbpu vcpa vgn_ref bps VSS sky130_fd_pr__nfet_01v8 w=30 l=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xbpr bps VSS VSS sky130_fd_pr__res_high_po_2p85 l=66.7
 
 * Power-down clamps on the reference lines only
 * vgn and vgp get none: C_f discharges through the closed bypass

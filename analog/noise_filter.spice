@@ -1,27 +1,27 @@
 * Switched-bypass noise filter
 .subckt noise_filter VDDA VSS in out rail byp
 
-* R_f, 50 MOhm at tt in 16 segments of 3.125 MOhm
+* R_f, 50 MOhm at tt in 16 segments of 3.125 MOhm, each three drawn bars of 141.3 um
 * The model's current-crowding term leaves 0.271 um of effective width at w = 0.35 um,
 * so 6.78 mm in all. Each segment puts its poly-to-substrate capacitance at its ends,
 * 0.21 pF over the whole resistor at tt. The substrate terminal is rail: grounded
 * substrate under filter_n, an n-well on VDDA under filter_p.
-xr1 in r1 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr2 r1 r2 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr3 r2 r3 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr4 r3 r4 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr5 r4 r5 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr6 r5 r6 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr7 r6 r7 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr8 r7 r8 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr9 r8 r9 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr10 r9 r10 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr11 r10 r11 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr12 r11 r12 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr13 r12 r13 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr14 r13 r14 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr15 r14 r15 rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
-xr16 r15 out rail sky130_fd_pr__res_xhigh_po w=0.35 l=423.9
+xr1 in r1 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr2 r1 r2 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr3 r2 r3 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr4 r3 r4 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr5 r4 r5 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr6 r5 r6 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr7 r6 r7 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr8 r7 r8 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr9 r8 r9 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr10 r9 r10 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr11 r10 r11 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr12 r11 r12 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr13 r12 r13 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr14 r13 r14 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr15 r14 r15 rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
+xr16 r15 out rail sky130_fd_pr__res_xhigh_po_0p35 l=423.9
 
 * C_f, 15 pF at tt in ten 1.5 pF units under the 30 um generator limit
 xc1 out rail sky130_fd_pr__cap_mim_m3_1 w=27.24 l=27.24
@@ -63,8 +63,8 @@ xn2 g1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 xp3 ga g1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn3 ga g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Trailing delay, 4 MOhm into a 0.8 pF PMOS capacitor, 1.5 to 1.8 us
-xrd ga dly VSS sky130_fd_pr__res_xhigh_po w=0.35 l=542.4
+* Trailing delay, 4 MOhm (four bars of 135.6 um) into a 0.8 pF PMOS capacitor, 1.5 to 1.8 us
+xrd ga dly VSS sky130_fd_pr__res_xhigh_po_0p35 l=542.4
 xcd VDDA dly VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Long first stage keeps the crowbar current of the slow ramp off VDDA
 xp4 y dly VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42

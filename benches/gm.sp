@@ -3,7 +3,7 @@
 .include $ROOT/benches/fixture.inc
 
 * Typical gm times RCORE, from this bench at tt, 1.8 V, 27 C
-.param gmr_typ=1.1295
+.param gmr_typ=1.1289
 vgmr gmr_ref 0 {gmr_typ}
 
 * Supply and controls

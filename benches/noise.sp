@@ -30,8 +30,10 @@ h3 n3 0 vs3 1
 set num_threads=1
 
 * Operating point by pseudo-transient: a plain op misses Newton on this core, and the
-* kit's res_xhigh_po then errors in gmin stepping. R_f C_f needs the long run.
-optran 0 0 0 1u 20m 0
+* kit's res_xhigh_po then errors in gmin stepping. Each noise analysis repeats it, and
+* 10 ms is over ten times R_f C_f. Steps of 3 us or more drive res_xhigh_po's square
+* root out of range at ss, -40 C with low-resistance poly.
+optran 0 0 0 2u 10m 0
 
 * Spectra land in plots noise1, noise3, noise5 and noise7
 noise v(n0) vsup dec 1 1k 10k

@@ -147,3 +147,54 @@ Second review
        bypass opens inside it, and the trace runs 34 us past the recovery.
      - The wake row at every corner. That the drawn R_f sits on the n-well is a rule
        for the layout, which is pending.
+
+Third review
+------------
+
+The landed first circuit was reviewed from its netlists and waveforms, with runs of its
+own benches outside the three locked corners, at mode changes and with the second
+supply. Each finding below has a run that fails on the first circuit and passes on
+this one. The figures are from the schematic (``signoff sim`` of the bench named) unless
+the entry says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - high
+     - Power-down at ff, 105 C with VDDA at 1.98 V and pd from VDDD at 1.62 V: VDDA
+       drew 4.68 uA through the VDDA-side enable inverter that took pd.
+     - pd and byp cross into VDDA, and core_ok into VDDD, through cross-coupled level
+       shifters with 0.5 um inputs and a clamp that holds the output low while the input
+       supply is absent. Every bench drives VDDD and the digital inputs from the
+       corner's ``vddd``.
+     - pd_current at ff_hot with pd at ``vddd``: 11.1 nA against 200. The pd bench at
+       both pairings of the swapped corners in ``tests/cases/supply_pairings.toml``:
+       0.5 to 8.8 nA.
+   * - T2
+     - high
+     - A VDDA dip while running left core_ok high, so the bypass stayed open and the
+       outputs returned through R_f C_f: 1.7 to 2.1% off 50 us after the supply came
+       back, at tt, ss_cold and ff_hot.
+     - core_ok is the kick's release AND a headroom detector: a 1/8 replica of the
+       iref_n copy and of the P feed, with a margin resistor, compared with a core copy
+       with hysteresis. It passes at VDDA 1.50 to 1.53 V and drops out at 1.37 to
+       1.41 V, clear of the wake bench's 1.52 V droop floor.
+     - The dip bench (VDDA to 1.0 V for 10 us) and the project row dip_recovery, at most
+       20 us at every corner: at least 49.95 us on the first circuit, 10.2 to 11.2 us
+       now.
+   * - T4
+     - high
+     - VDDD up and rst_n high while VDDA ramps over 1 ms: core_ok rose near 0.9 V and
+       the bypass opened eleven clocks later, with the outputs 100% off 20 us after the
+       ramp.
+     - The same core_ok, and the down level shifter's clamp.
+     - The startup bench now ramps VDDA with VDDD up and rst_n high from the start (it
+       replaces the case with rst_n held low). Row startup: 0.18 to 0.69% against 1%;
+       core_ok rises at VDDA 1.52 to 1.56 V.

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building the first circuit, with its cause and the fix. All
-figures are from schematic simulations on this machine.
+Each failure met while building the circuit, with its cause and the fix. Figures are
+from schematic simulations on this machine unless a note says that they come from the
+extracted layout.
 
 Core
 ----
@@ -115,3 +116,42 @@ estimate.
 With enable_noisy_r the first Newton pass drove the resistor's B sources out of range
 for sqrt. *Fix:* the filter bench uses ``noopiter``, gmin stepping from the start. The start-up
 bench met the same error at -40 C from its all-zero start and uses it too.
+
+Supplies and core_ok
+--------------------
+
+**Power-down current through the enable inverter.**
+With pd driven from VDDD at 1.62 V and VDDA at 1.98 V (ff, 105 C), the VDDA-side
+enable inverter's minimum-length pfet (1/0.15 um) was 0.36 V short of off and drew
+4.68 uA against the 200 nA limit (``signoff sim`` of the pd bench at ff_hot).
+*Fix:* pd, byp and core_ok cross between the supplies through cross-coupled level
+shifters with L = 0.5 um inputs, and the enable buffers are 0.5 um long: 11.1 nA.
+
+**core_ok stayed high through a supply dip.**
+core_ok was the kick's release alone, which a starved core still passes. In a dip of
+VDDA to 1.0 V for 10 us the bypass stayed open and the outputs were still 1.7 to 2.1%
+off 50 us after the supply returned, at tt, ss_cold and ff_hot (dip bench).
+*Fix:* core_ok is also gated by a headroom detector, a 1/8 replica of the iref_n copy
+and of the P feed with a margin resistor, whose current is compared with a core copy
+with hysteresis. It passes as VDDA rises through 1.50 to 1.53 V and drops out falling
+through 1.37 to 1.41 V. The dip bench now recovers in 10.2 to 11.2 us.
+
+**core_ok rose during a slow ramp with the logic already up.**
+With VDDD up and rst_n high from the start, core_ok rose near VDDA = 0.93 V and the
+bypass opened long before the reference paths could work: outputs 100% off 20 us after
+a 1 ms ramp (startup bench). *Fix:* the headroom detector above, and a clamp in the
+down level shifter that holds its output low while its input supply is absent. core_ok
+now rises at VDDA 1.52 to 1.56 V and the error is 0.18 to 0.69%.
+
+**Detector too soft, first two tries.**
+A 200 um margin resistor at 0.69 um (about 48 mV) did not drop out at tt, where the core
+still conducts 25% of its current at 1.0 V. A 470 um resistor at 0.35 um with a 0.5x
+hysteresis step dropped out at 1.46 V but never passed again at 1.62 V at ss_cold,
+because the resistor's drop shrinks with the replica current. *Fix:* 330 um and a 0.14x
+hysteresis step.
+
+**res_xhigh_po out of range in the wake and dip benches.**
+With the filter resistors on their fixed-width model, the first Newton pass of the wake
+bench's operating point drove the B sources out of range for sqrt at ss_cold and
+ff_hot, as the start-up and filter benches had met before. *Fix:* ``noopiter`` in the
+wake and dip benches.
