@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/wake_sequencer.vvp
 
-.PHONY: all cosim seq_bench run test signoff clean
+.PHONY: all cosim seq_bench run test signoff clean crossings layout
 
 all: cosim
 
@@ -40,6 +40,10 @@ signoff: cosim
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# Run each block's shortest benches at the crossings, outside CI
+crossings: cosim
+	$(PYTHON) scripts/crossings.py doc/crossings_results.rst
+
 # Run the logic bench
 seq_bench:
 	$(PYTHON) scripts/seq_bench.py build/seq_bench
@@ -48,6 +52,21 @@ seq_bench:
 .PHONY: flow
 flow:
 	$(PYTHON) scripts/flow.py build/flow
+
+# Draw the core with the kit's Magic generators
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LVS_DIR := build/layout/lvs
+CORE_CELLS := invela_core level_shifter bmr_core startup mirror_array noise_filter
+
+# LVS schematics: the wire-load and well-junction estimates (cw_*, cj_*) are
+# simulation-only capacitors that no layout draws, so the copies drop them.
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/invela_core.tcl
+	mkdir -p $(LVS_DIR)
+	for cell in $(CORE_CELLS); do \
+		sed -e '/^c[wj]_/d' analog/$$cell.spice > $(LVS_DIR)/$$cell.spice; \
+		echo "layout: wrote $(LVS_DIR)/$$cell.spice"; \
+	done
 
 clean:
 	rm -rf $(COSIM_DIR) build/seq_bench

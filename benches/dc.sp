@@ -24,21 +24,6 @@ set num_threads=1
 
 * Start from power-down without gmin stepping
 optran 0 0 0 100n 20u 0
-save all @m.xcmp.xarray.xs0u.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xarray.xs0u.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xarray.xs0c.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xarray.xs0c.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xarray.xsru.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xarray.xsru.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcmp.xarray.xsrc.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xarray.xsrc.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcmp.xarray.xnru.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xarray.xnru.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xarray.xnrc.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xarray.xnrc.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xarray.xpru.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xarray.xpru.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcmp.xarray.xprc.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xarray.xprc.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcmp.xarray.xpfu.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xarray.xpfu.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xarray.xpfc.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xarray.xpfc.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xarray.xbpu.msky130_fd_pr__nfet_01v8[vds] @m.xcmp.xarray.xbpu.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xcmp.xcore.xp4.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xcore.xp4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcmp.xcore.xpc4.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xcore.xpc4.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcmp.xcore.xp5.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xcore.xp5.msky130_fd_pr__pfet_01v8[vdsat]
-+ @m.xcmp.xcore.xpc5.msky130_fd_pr__pfet_01v8[vds] @m.xcmp.xcore.xpc5.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 12u
 
 * Outputs at their loads, mean of the last 1 us
@@ -65,49 +50,11 @@ let ed[2] = -k2
 let ed[3] = k3
 let compliance_pct = vecmax(abs(ed - ld) / ld) * 100
 
-* Saturation margins at the edges, vds minus vdsat in mV
-* Sinks 1 and 2 repeat sink 0, and the cascode bias diodes keep vds = vgs. The core's
-* copies feed the N reference and the N cascode bias.
-let n = length(time) - 1
-let sink_unit_mv = (abs(@m.xcmp.xarray.xs0u.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xs0u.msky130_fd_pr__nfet_01v8[vdsat][n])) * 1e3
-let sink_casc_mv = (abs(@m.xcmp.xarray.xs0c.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xs0c.msky130_fd_pr__nfet_01v8[vdsat][n])) * 1e3
-let source_unit_mv = (abs(@m.xcmp.xarray.xsru.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xsru.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let source_casc_mv = (abs(@m.xcmp.xarray.xsrc.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xsrc.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let nref_unit_mv = (abs(@m.xcmp.xarray.xnru.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xnru.msky130_fd_pr__nfet_01v8[vdsat][n])) * 1e3
-let nref_casc_mv = (abs(@m.xcmp.xarray.xnrc.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xnrc.msky130_fd_pr__nfet_01v8[vdsat][n])) * 1e3
-let pref_unit_mv = (abs(@m.xcmp.xarray.xpru.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xpru.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let pref_casc_mv = (abs(@m.xcmp.xarray.xprc.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xprc.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let feed_unit_mv = (abs(@m.xcmp.xarray.xpfu.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xpfu.msky130_fd_pr__nfet_01v8[vdsat][n])) * 1e3
-let feed_casc_mv = (abs(@m.xcmp.xarray.xpfc.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xpfc.msky130_fd_pr__nfet_01v8[vdsat][n])) * 1e3
-let pbias_sink_mv = (abs(@m.xcmp.xarray.xbpu.msky130_fd_pr__nfet_01v8[vds][n]) - abs(@m.xcmp.xarray.xbpu.msky130_fd_pr__nfet_01v8[vdsat][n])) * 1e3
-let irefn_unit_mv = (abs(@m.xcmp.xcore.xp4.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xcore.xp4.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let irefn_casc_mv = (abs(@m.xcmp.xcore.xpc4.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xcore.xpc4.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let ibias_unit_mv = (abs(@m.xcmp.xcore.xp5.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xcore.xp5.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let ibias_casc_mv = (abs(@m.xcmp.xcore.xpc5.msky130_fd_pr__pfet_01v8[vds][n]) - abs(@m.xcmp.xcore.xpc5.msky130_fd_pr__pfet_01v8[vdsat][n])) * 1e3
-let margins = vector(15)
-let margins[0] = sink_unit_mv
-let margins[1] = sink_casc_mv
-let margins[2] = source_unit_mv
-let margins[3] = source_casc_mv
-let margins[4] = nref_unit_mv
-let margins[5] = nref_casc_mv
-let margins[6] = pref_unit_mv
-let margins[7] = pref_casc_mv
-let margins[8] = feed_unit_mv
-let margins[9] = feed_casc_mv
-let margins[10] = pbias_sink_mv
-let margins[11] = irefn_unit_mv
-let margins[12] = irefn_casc_mv
-let margins[13] = ibias_unit_mv
-let margins[14] = ibias_casc_mv
-let min_margin_mv = vecmin(margins)
-
+* Currents at the loads
 let isink0_ua = ld[0] * 1e6
 let isink1_ua = ld[1] * 1e6
 let isink2_ua = ld[2] * 1e6
 let isource_ua = ld[3] * 1e6
 print isink0_ua isink1_ua isink2_ua isource_ua iout_err_pct compliance_pct
-print sink_unit_mv sink_casc_mv source_unit_mv source_casc_mv nref_unit_mv nref_casc_mv pref_unit_mv pref_casc_mv feed_unit_mv
-print feed_casc_mv pbias_sink_mv irefn_unit_mv irefn_casc_mv ibias_unit_mv ibias_casc_mv min_margin_mv
 .endc
 .end

@@ -27,6 +27,20 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 1k
 
+* Bench copies of the kick devices, each at its own terminal voltages
+* The extracted core renumbers its devices, so the copies carry the kick's current.
+ekick kick_copy 0 xdut.xstartup.kick 0 1
+ekickb kickb_copy 0 xdut.xstartup.kickb 0 1
+ebp bp_copy 0 xdut.vbp 0 1
+ecp cp_copy 0 xdut.vcp 0 1
+ecn cn_copy 0 xdut.vcn 0 1
+vkbp bp_copy bp_drain 0
+vkcp cp_copy cp_drain 0
+vkcn cn_copy cn_drain 0
+xkbp bp_drain kick_copy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkcp cp_drain kick_copy 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xkcn cn_drain kickb_copy vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * noopiter: from an all-zero start the first Newton pass drives the res_xhigh_po
 * B sources out of range for sqrt at -40 C; gmin stepping from the start avoids it.
 .options noopiter
@@ -35,8 +49,7 @@ rclk clk_src clk 1k
 set num_threads=1
 save i(v.xload.vs0) i(v.xload.vs1) i(v.xload.vs2) i(v.xload.vs3)
 + i(v.xrload.vs0) i(v.xrload.vs1) i(v.xrload.vs2) i(v.xrload.vs3) v(byp) v(core_ok) v(vdda) v(vddd)
-+ @m.xdut.xstartup.xkbp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xstartup.xkcp.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xstartup.xkcn.msky130_fd_pr__pfet_01v8[id]
++ i(vkbp) i(vkcp) i(vkcn)
 tran 20n 1.02m 0 100n
 
 * Output error 20 us after the ramp ends
@@ -49,9 +62,7 @@ let err[3] = abs(i(v.xload.vs3)[n] / i(v.xrload.vs3)[n] - 1)
 let err_pct = vecmax(err) * 100
 
 * Current the start-up still drives into the core
-let inject_na = (abs(@m.xdut.xstartup.xkbp.msky130_fd_pr__nfet_01v8[id][n])
-+ + abs(@m.xdut.xstartup.xkcp.msky130_fd_pr__nfet_01v8[id][n])
-+ + abs(@m.xdut.xstartup.xkcn.msky130_fd_pr__pfet_01v8[id][n])) * 1e9
+let inject_na = (abs(i(vkbp)[n]) + abs(i(vkcp)[n]) + abs(i(vkcn)[n])) * 1e9
 
 * VDDA when core_ok rises and when the bypass last opens
 meas tran v_logic find v(vddd) at=1u

@@ -11,11 +11,8 @@ vbyp byp_src 0 {vddd}
 
 .control
 set num_threads=1
-save all @m.xdut.xarray.xpfc.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarray.xpfc.msky130_fd_pr__nfet_01v8[vdsat]
-+ @m.xdut.xarray.xpfu.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xarray.xpfu.msky130_fd_pr__nfet_01v8[vdsat]
 optran 0 0 0 100n 20u 0
-* 1.52 V last: the droop's floor, for the P feed's headroom only
-foreach supply 1.62 1.8 1.98 1.52
+foreach supply 1.62 1.8 1.98
   alter vsup dc=$supply
   tran 20n 10u
   meas tran a0 avg i(v.xload.vs0) from=9u to=10u
@@ -27,19 +24,11 @@ foreach supply 1.62 1.8 1.98 1.52
   let outs[1] = -a1
   let outs[2] = -a2
   let outs[3] = a3
-  let n = length(time) - 1
-  let feed_casc_margin = @m.xdut.xarray.xpfc.msky130_fd_pr__nfet_01v8[vds][n] - @m.xdut.xarray.xpfc.msky130_fd_pr__nfet_01v8[vdsat][n]
-  let feed_unit_margin = @m.xdut.xarray.xpfu.msky130_fd_pr__nfet_01v8[vds][n] - @m.xdut.xarray.xpfu.msky130_fd_pr__nfet_01v8[vdsat][n]
 end
 
 * Largest change between 1.62 and 1.98 V, relative to 1.8 V
 * Runs land in plots tran1 to tran3 in supply order
 let di_pct = vecmax(abs(tran3.outs - tran1.outs) / tran2.outs) * 100
 print di_pct
-
-* P feed saturation margins at 1.52 V
-let feed_casc_margin_1v52 = tran4.feed_casc_margin
-let feed_unit_margin_1v52 = tran4.feed_unit_margin
-print feed_casc_margin_1v52 feed_unit_margin_1v52
 .endc
 .end

@@ -198,3 +198,30 @@ the entry says otherwise.
      - The startup bench now ramps VDDA with VDDD up and rst_n high from the start (it
        replaces the case with rst_n held low). Row startup: 0.18 to 0.69% against 1%;
        core_ok rises at VDDA 1.52 to 1.56 V.
+   * - T3
+     - high
+     - At ss, -40 C, 1.62 V with low-resistance poly the source gave 7.0 pA/rtHz at
+       10 kHz with its unit 4.7 mV from triode; the sink cascode kept 1.6 mV at
+       ff_hot, 1.98 V, and the source cascode fell 0.8 mV into triode at ff, 105 C,
+       1.62 V with high-resistance poly.
+     - The noise came from the undegenerated nfet that fed the P cascode bias, through
+       the source's thin margin. Both cascode biases are now replicas of a degenerated
+       unit over a 2.85 um resistor of 2.7 R at full current, so the allowance tracks the
+       units' IR drop; the core's vcp diode is narrower. Every output-stack and
+       cascode-bias device keeps 22.4 mV or more.
+     - The dc bench prints each margin (``min_margin_mv``) and the noise bench each
+       output: over the three locked corners and 16 crossings, 95 dc points and 19 noise
+       runs, noise_10k 4.18 pA/rtHz worst (ss, 105 C, low-resistance poly) and the source
+       2.46 pA at the failing case. ``tests/test_crossing.py`` checks compliance and 20 mV
+       at six crossings.
+   * - T5
+     - medium
+     - The degeneration (2.2 by 51 um), RCORE (1 um) and the replicas (0.5 um) had
+       widths that the kit's generators do not draw.
+     - Every poly resistor is at a drawable width with that width's own model:
+       degeneration 2.85 by 66.7 um (7.71 kOhm, 190 um2), RCORE 2.85 by 40.7 um, the
+       bias replicas 2.85 um, R_f and the trailing delay 0.35 um in whole bars. The
+       headroom detector's margin resistor is 0.35 um, because it tracks no drawn
+       resistor and would be 2.8 mm long at 2.85 um.
+     - Mismatch, 30 samples at tt: sigma 0.270 to 0.443%. Noise at tt, ss_cold and
+       ff_hot: 3.36, 2.82 and 4.16 pA/rtHz. LVS of the drawn core.

@@ -66,6 +66,27 @@ resistor went from 125 to 135 um long. The unit now keeps 4.7 mV at that point a
 source cascode 12 mV at ff, 105 C, 1.62 V, its tightest (tests/test_crossing.py and
 ``signoff sim`` of the dc bench at ff_hot).
 
+**Source noise and headroom at the slow, low-resistance crossing.**
+At ss, -40 C, 1.62 V with low-resistance poly the source gave 7.02 pA/rtHz at 10 kHz
+against 5. Its largest share, 4.80 pA and nearly all flicker, came from the
+undegenerated 2/2 nfet that fed the P cascode bias: the source unit kept only 4.7 mV of
+vds minus vdsat, so the cascode's gate noise reached the output. *Fix:* the P cascode
+bias is a 60/1 replica diode under a 2.85 um res_high_po of 2.7 R, fed by a degenerated
+30/2 unit copy on vgn_ref. The source gives 2.46 pA there and its unit keeps 22.4 mV.
+
+**Sink cascode at ff, 105 C.**
+The sink cascode kept 1.6 mV at ff, 105 C, 1.98 V. The unit's and the cascode's vdsat
+each grow by about 45 mV from -40 to 105 C, while the quarter-current replica over a
+0.5 um resistor held the allowance nearly flat. *Fix:* a full-current 30/2 replica over
+a 2.85 um res_high_po of 2.7 R (183 um), which tracks the units' IR drop over the poly
+corners. The sink cascode keeps 23.2 mV or more everywhere. A longer replica lowered
+the sink noise at ff_hot (4.30 pA at 166 um, 4.15 pA at 186 um) but took the cascode
+under 20 mV at 186 um, so 183 um was kept.
+
+**Core PMOS copies at fs, -40 C.**
+The core's PMOS copies kept 5.9 mV at fs, -40 C, 1.62 V. *Fix:* the vcp diode went from
+1.5/1 to 0.75/1; they keep 41.8 mV or more.
+
 Sequencer and benches
 ---------------------
 
@@ -149,6 +170,14 @@ still conducts 25% of its current at 1.0 V. A 470 um resistor at 0.35 um with a 
 hysteresis step dropped out at 1.46 V but never passed again at 1.62 V at ss_cold,
 because the resistor's drop shrinks with the replica current. *Fix:* 330 um and a 0.14x
 hysteresis step.
+
+**Longer pseudo-transient steps voided the noise bench.**
+To shorten the noise bench's operating point, steps of 3 and 5 us were tried; the
+res_xhigh_po model's square root went out of range at ss, -40 C with low-resistance
+poly, and signoff voided the run. Holding the bypass closed with a time-dependent
+source did not help, because the pseudo-transient evaluates sources at t = 0. *Fix:*
+2 us steps up to 10 ms, which ran at every locked and crossing corner and give the
+same figures as 1 us up to 20 ms within 0.03%, in about a quarter of the time.
 
 **res_xhigh_po out of range in the wake and dip benches.**
 With the filter resistors on their fixed-width model, the first Newton pass of the wake

@@ -11,11 +11,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tests/cases/crossings.toml"
-BENCHES = ["dc", "gm", "supply", "noise", "pd", "wake", "dip"]
+BENCHES = ["dc", "margins", "gm", "supply", "noise", "pd", "wake", "dip"]
+
+# Benches that probe devices, which an extracted netlist renumbers, and their sweeps
+SCHEMATIC_ONLY = {"margins": ["--at", "temp=-40,105", "--at", "vdd=1.62,1.98"]}
 
 # Figures worth a column, by bench
 SHOWN = {
     "dc": ["isink0_ua", "isource_ua", "compliance_pct", "min_margin_mv"],
+    "margins": ["compliance_pct", "min_margin_mv"],
     "gm": ["gmr_dev_pct"],
     "supply": ["di_pct"],
     "noise": ["in_10k_pa", "in_1k_pa", "source_10k_pa"],
@@ -61,6 +65,8 @@ def parse(text, bench):
 def run_one(config, bench, corner, out):
     folder = out / bench / corner
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder), "-j", "1"]
+    if bench in SCHEMATIC_ONLY:
+        command += ["--schematic", *SCHEMATIC_ONLY[bench]]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (out / f"{bench}.{corner}.log").write_text(log)
@@ -68,13 +74,6 @@ def run_one(config, bench, corner, out):
     status = "ran" if runs else f"no figures (exit {result.returncode})"
     print(f"crossings: {bench} at {corner}: {status}, {len(rows)} row lines", flush=True)
     return bench, corner, runs, rows, bool(runs)
-
-
-def add_margin(figures):
-    margins = [value for name, value in figures.items()
-               if name.endswith("_margin") and isinstance(value, float)]
-    if margins:
-        figures["min_margin_mv"] = min(margins) * 1e3
 
 
 def table(results, bench):
@@ -86,7 +85,6 @@ def table(results, bench):
         if not ran:
             lines += [f"   * - {corner}", *["     - did not run" for _ in shown]]
         for where, figures in runs.items():
-            add_margin(figures)
             cells = []
             for name in shown:
                 value = figures.get(name)
@@ -101,11 +99,16 @@ def main():
     parser.add_argument("output", help="generated reStructuredText table")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--benches", default=",".join(BENCHES))
+    parser.add_argument("--corners", help="only the crossing corners whose names contain this")
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--out", default="build/crossings")
     args = parser.parse_args()
 
     corners = crossing_corners(args.config)
+    if args.corners:
+        corners = [name for name in corners if args.corners in name]
+        if not corners:
+            raise SystemExit(f"no crossing corner matches {args.corners}")
     benches = args.benches.split(",")
     out = ROOT / args.out
     out.mkdir(parents=True, exist_ok=True)

@@ -33,12 +33,14 @@ def parse_figures(text, bench):
 @pytest.fixture
 def run_bench():
     """Run one bench through 'signoff sim' and return its figures by run."""
-    def run(bench, corner="tt", at=None, config=CONFIG):
+    def run(bench, corner="tt", at=None, config=CONFIG, schematic=False):
         if shutil.which("signoff") is None:
             pytest.fail("signoff is not on PATH")
         command = ["signoff", "sim", config, bench, "--corner", corner]
-        if at:
-            command += ["--at", at]
+        for setting in [at] if isinstance(at, str) else at or []:
+            command += ["--at", setting]
+        if schematic:
+            command.append("--schematic")
         print("running:", " ".join(command), flush=True)
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
         print(result.stdout)

@@ -13,13 +13,17 @@ MARGINS = (
     "irefn_unit_mv", "irefn_casc_mv", "ibias_unit_mv", "ibias_casc_mv",
 )
 
-# One corner for each process and poly pairing; the dc bench sweeps both temperature
+# One corner for each process and poly pairing; the margins bench sweeps both temperature
 # ends and both supplies at each, and the corner's VDDD sits at the other end of its range.
 CROSSINGS = ["ss_cold_lowres_lo", "ff_hot_highres_hi", "ff_cold_lo", "sf_cold_lo", "fs_hot_hi"]
 
 
+# Both temperature ends and both supplies at each corner
+SWEEP = ["temp=-40,105", "vdd=1.62,1.98"]
+
+
 def check_runs(runs, corner):
-    expected = {corner} | {f"{corner} temp={t} vdd={v}" for t in (-40, 105) for v in (1.62, 1.98)}
+    expected = {f"{corner} temp={t:.1f} vdd={v}" for t in (-40, 105) for v in (1.62, 1.98)}
     assert set(runs) == expected, f"expected runs {sorted(expected)}, got {sorted(runs)}"
     for where, figures in sorted(runs.items()):
         worst = min(MARGINS, key=lambda name: figures[name])
@@ -34,9 +38,9 @@ def check_runs(runs, corner):
 def test_compliance_at_crossing(run_bench):
     # Slow transistors with low-resistance poly, hot and at the low supply: the most current
     corner = "ss_hot_lowres"
-    check_runs(run_bench("dc", corner, config="tests/cases/crossing.toml"), corner)
+    check_runs(run_bench("margins", corner, SWEEP, "tests/cases/crossing.toml", schematic=True), corner)
 
 
 @pytest.mark.parametrize("corner", CROSSINGS)
 def test_margins_at_crossings(run_bench, corner):
-    check_runs(run_bench("dc", corner, config="tests/cases/crossings.toml"), corner)
+    check_runs(run_bench("margins", corner, SWEEP, "tests/cases/crossings.toml", schematic=True), corner)
