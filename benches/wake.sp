@@ -32,16 +32,16 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 1k
 
-* noopiter: the first Newton pass drives the res_xhigh_po B sources out of range for
-* sqrt at ss, -40 C and ff, 105 C; gmin stepping from the start avoids it.
-.options noopiter
-
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(pd) v(byp) v(supply) i(v.xload.vs0) i(v.xload.vs1) i(v.xload.vs2) i(v.xload.vs3)
 + i(v.xrload.vs0) i(v.xrload.vs1) i(v.xrload.vs2) i(v.xrload.vs3)
+* Operating point by pseudo-transient, in power-down
+* Newton and gmin stepping drive the res_xhigh_po B sources out of range for sqrt at
+* the cold corners with VDDA at 1.98 V, and any ngspice error voids the run.
+optran 0 0 0 100n 20u 0
 tran 10n 55u
 
 * Waveforms for the settling script
