@@ -182,5 +182,10 @@ same figures as 1 us up to 20 ms within 0.03%, in about a quarter of the time.
 **res_xhigh_po out of range in the wake and dip benches.**
 With the filter resistors on their fixed-width model, the first Newton pass of the wake
 bench's operating point drove the B sources out of range for sqrt at ss_cold and
-ff_hot, as the start-up and filter benches had met before. *Fix:* ``noopiter`` in the
-wake and dip benches.
+ff_hot, as the start-up and filter benches had met before. ``noopiter`` cured the
+locked corners, but the crossing runs met the same error during gmin stepping at the
+four cold crossings with VDDA at 1.98 V (ss with low-resistance poly, ff, sf and fs),
+and signoff voids a run on any ngspice error. *Fix:* both benches take their operating
+point in power-down by pseudo-transient (``optran``) like the dc-type benches. The
+sequencer's co-simulation still starts with the transient, and the figures at tt,
+ss_cold and ff_hot are unchanged (wake-up 10.22, 16.01 and 10.22 us).
