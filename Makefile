@@ -27,11 +27,11 @@ run: cosim
 	signoff sim signoff/invela.toml noise --corner tt
 
 # Pass the tests: unit tests, then sign-off of every configuration
-test: all
+test: all layout
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
-signoff: cosim
+signoff: cosim layout
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -41,7 +41,7 @@ signoff: cosim
 	@cat signoff/pending
 
 # Run each block's shortest benches at the crossings, outside CI
-crossings: cosim
+crossings: cosim layout
 	$(PYTHON) scripts/crossings.py doc/crossings_results.rst
 
 # Run the logic bench
@@ -55,18 +55,12 @@ flow:
 
 # Draw the core with the kit's Magic generators
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LVS_DIR := build/layout/lvs
-CORE_CELLS := invela_core level_shifter bmr_core startup mirror_array noise_filter
 
-# LVS schematics: the wire-load and well-junction estimates (cw_*, cj_*) are
-# simulation-only capacitors that no layout draws, so the copies drop them.
+# Magic exits 0 after a Tcl error, so the GDS is removed first and must be written anew
 layout:
+	rm -f build/layout/invela_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/invela_core.tcl
-	mkdir -p $(LVS_DIR)
-	for cell in $(CORE_CELLS); do \
-		sed -e '/^c[wj]_/d' analog/$$cell.spice > $(LVS_DIR)/$$cell.spice; \
-		echo "layout: wrote $(LVS_DIR)/$$cell.spice"; \
-	done
+	test -s build/layout/invela_core.gds
 
 clean:
 	rm -rf $(COSIM_DIR) build/seq_bench

@@ -45,10 +45,4 @@ xoffbp vbp en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 xoffcp vcp en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffbn vbn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xoffcn vcn enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Wire loads (estimates)
-cw_vbn vbn VSS 20f
-cw_vbp vbp VSS 20f
-cw_vcn vcn VSS 15f
-cw_vcp vcp VSS 15f
 .ends bmr_core

@@ -24,12 +24,4 @@ xarray VDDA VSS en enb vgn_ref vcna vgn_ref vgp_ref vgn vgp isnk0 isnk1 isnk2 is
 * filter_p's rail is VDDA, so the source gate follows the supply
 xfilter_n VDDA VSS vgn_ref vgn VSS byp_a noise_filter
 xfilter_p VDDA VSS vgp_ref vgp VDDA byp_a noise_filter
-
-* Wire loads (estimates)
-cw_en en VSS 40f
-cw_enb enb VSS 40f
-cw_byp byp_a VSS 30f
-cw_pd pd VSS 5f
-cw_bypin byp VSS 5f
-cw_ok ok_a VSS 5f
 .ends invela_core

@@ -22,10 +22,4 @@ xpu out outb VDDO VDDO sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.4
 xsp nopwr VDDI VDDO VDDO sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsn nopwr VDDI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclr out nopwr VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* Wire loads (estimates)
-cw_inb inb VSS 2f
-cw_outb outb VSS 2f
-cw_out out VSS 2f
-cw_nopwr nopwr VSS 1f
 .ends level_shifter

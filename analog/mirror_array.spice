@@ -58,12 +58,4 @@ xoffn vgn_ref enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xoffcn ibias enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffp vgp_ref en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoffcp vcpa en VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* Wire loads (estimates)
-cw_vgn vgn VSS 60f
-cw_vgp vgp VSS 30f
-cw_vcna ibias VSS 60f
-cw_vcpa vcpa VSS 30f
-cw_vgnr vgn_ref VSS 20f
-cw_vgpr vgp_ref VSS 20f
 .ends mirror_array

@@ -73,20 +73,4 @@ xp5 z y VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 p
 xn5 z y VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xp6 g2 z VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn6 g2 z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Well junctions (estimates)
-* The kit's pw2dn and ps2dn diodes carry a series resistance of 900e-12 ohm over the
-* area, which breaks KCL in ngspice by microamps, so only their capacitance is kept.
-cj_pw in VDDA 30f
-cj_dn VDDA VSS 40f
-
-* Wire loads (estimates)
-cw_in in VSS 20f
-cw_out out VSS 10f
-cw_x1 x1 VSS 2f
-cw_g1 g1 VSS 5f
-cw_ga ga VSS 5f
-cw_y y VSS 2f
-cw_z z VSS 2f
-cw_g2 g2 VSS 5f
 .ends noise_filter

@@ -66,11 +66,4 @@ xok3 core_ok hdb ok2 VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 xok4 core_ok kr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xok5 core_ok enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xok6 core_ok hdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* Wire loads (estimates)
-cw_kr kr VSS 5f
-cw_ok core_ok VSS 10f
-cw_hd hd VSS 5f
-cw_hg hg VSS 10f
-cw_vgr vgr VSS 5f
 .ends startup

@@ -62,8 +62,8 @@ First review
      - Only vgn_ref and vgp_ref are clamped; C_f discharges through the closed bypass;
        the body-tied switch has no junction into the filtered node.
      - The wake row at ff_hot with its settled value from the same deck's held-closed
-       copy. The run with high-resistance poly at ff, 105 C is not done; it is part of
-       the crossings on ``signoff/pending``.
+       copy, and the wake bench at ff, 105 C with high-resistance poly at both supply
+       pairings in the crossing runs (10.22 us, settled value from the same deck).
    * - R6
      - high
      - After power-down the cascode gates sit at their off rails; a start-up that only
@@ -145,8 +145,9 @@ Second review
      - Held for the plan. filter_p's substrate terminal is VDDA: its R_f is drawn over
        an n-well on VDDA. The wake bench's droop runs from 11 to 21.1 us, so the
        bypass opens inside it, and the trace runs 34 us past the recovery.
-     - The wake row at every corner. That the drawn R_f sits on the n-well is a rule
-       for the layout, which is pending.
+     - The wake row at every corner. The drawn R_f sits in an n-well on VDDA, which
+       LVS of the drawn core checks through the resistor's body terminal; the planted
+       layout fault that draws it without the n-well fails LVS.
 
 Third review
 ------------

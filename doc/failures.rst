@@ -189,3 +189,48 @@ and signoff voids a run on any ngspice error. *Fix:* both benches take their ope
 point in power-down by pseudo-transient (``optran``) like the dc-type benches. The
 sequencer's co-simulation still starts with the transient, and the figures at tt,
 ss_cold and ff_hot are unchanged (wake-up 10.22, 16.01 and 10.22 us).
+
+Layout
+------
+
+**The drawn core does not fit the tile (first attempt).**
+The drawn core is 296.4 by 225 um against the 160 by 225 um tile: the mirror array and
+the start-up sit in an extension right of filter_p. Outside the two MIM and R_f stacks
+the tile leaves about 18,300 um2, and the device boxes there add up to about
+10,400 um2, of which about 4,900 um2 are resistors after the drawable widths and the
+full-current bias replicas. That needs 57% of the space covered by devices, where the
+generator-placed blocks reach 11% (filter switch bands) to 49% (bmr_core). *Next:* the
+non-matching resistors (bias replicas, RCORE, the detector's margin resistor) in the
+free strips under the MIMs, a denser array, compact filter bands, and less resistor
+area in the circuit. Rows core_width and core_height stay open with this figure.
+
+**A second GDS write dropped res_xhigh_po's marker.**
+Writing the GDS twice in one Magic session silently dropped the URPM layer (79/20), and
+the filter resistors then extracted as res_generic_po. *Fix:* the script writes the GDS
+once, at the end.
+
+**Block LVS hid an open.**
+A block checked alone reads its own labels, and same-named labels join pieces there, so
+bmr_core's VDDA track, 0.6 um short of its stripe tap, passed. The whole core's LVS
+found it. *Fix:* the track reaches the tap, and only the whole core's LVS is trusted.
+
+**Wrong device width and a floating net.**
+A PMOS of the level shifter was drawn 0.84 um wide where the schematic has 0.42 um, and
+a lone piece of vgn_ref metal in the start-up extracted as a net with only capacitors.
+LVS caught both. *Fix:* the width from the block's device table, the piece removed.
+
+**Met3 too close to the MIM top plate.**
+Exit tracks ended 1.1 um from filter_p's plate: KLayout's capm.2b_a (1.2 um) and
+Magic's capm.11 (1.34 um) flagged them. *Fix:* the vertical tracks start 1.9 um clear.
+
+**Magic exits 0 after a Tcl error.**
+A script error left the previous GDS in place and ``make layout`` passed. *Fix:* the
+target deletes the GDS first and checks that a new one was written.
+
+**Noise bench's pseudo-transient diverged on the extracted core.**
+The 2 us steps that served the schematic stopped with "timestep too small" at tt and
+ff_hot on the extracted core. res_xhigh_po's voltage coefficient makes a bar's
+resistance negative above about 1.2 kV across it, and the nodes between the drawn bars
+of the trailing delay resistor carry only femtofarads, so an overshoot runs away; the
+noisy resistor's sqrt(4kT/R) then fails. A supply ramp in the pseudo-transient and a
+1e15 ohm node shunt did not help. *Fix:* 0.5 us steps.
