@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/wake_sequencer.vvp
 
-.PHONY: all cosim seq_bench run test signoff clean crossings layout
+.PHONY: all cosim seq_bench run test signoff clean crossings layout layout-png
 
 all: cosim
 
@@ -61,6 +61,11 @@ layout:
 	rm -f build/layout/invela_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/invela_core.tcl
 	test -s build/layout/invela_core.gds
+
+# Draw the layout picture for the documents; $PYTHON_EXE has KLayout's module
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/invela_core.gds doc/layout.png
 
 clean:
 	rm -rf $(COSIM_DIR) build/seq_bench

@@ -41,7 +41,35 @@ xhnu hnd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 
 * has headroom. Its drop is a multiple of the core's I R_core, so it holds over process.
 xhfc hn ibias hfd VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
 xhfu hfd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xrmargin hg hn VSS sky130_fd_pr__res_high_po_0p35 l=330
+* 329 kOhm in 28 bars as drawn, each shortened for its heads
+xrmargin1 hg hm1 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin2 hm1 hm2 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin3 hm2 hm3 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin4 hm3 hm4 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin5 hm4 hm5 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin6 hm5 hm6 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin7 hm6 hm7 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin8 hm7 hm8 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin9 hm8 hm9 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin10 hm9 hm10 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin11 hm10 hm11 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin12 hm11 hm12 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin13 hm12 hm13 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin14 hm13 hm14 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin15 hm14 hm15 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin16 hm15 hm16 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin17 hm16 hm17 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin18 hm17 hm18 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin19 hm18 hm19 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin20 hm19 hm20 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin21 hm20 hm21 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin22 hm21 hm22 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin23 hm22 hm23 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin24 hm23 hm24 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin25 hm24 hm25 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin26 hm25 hm26 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin27 hm26 hm27 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+xrmargin28 hm27 hn VSS sky130_fd_pr__res_high_po_0p35 l=10.853
 xhpd hg hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
 * Comparator: the replica's current against a core copy on vbn

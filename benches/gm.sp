@@ -2,8 +2,8 @@
 .include $ROOT/analog/invela_core.spice
 .include $ROOT/benches/fixture.inc
 
-* Typical gm times RCORE, from this bench at tt, 1.8 V, 27 C
-.param gmr_typ=1.1295
+* Typical gm times RCORE, from this bench at tt, 1.8 V, 27 C on the extracted core
+.param gmr_typ=1.1267
 vgmr gmr_ref 0 {gmr_typ}
 
 * Supply and controls
@@ -16,12 +16,15 @@ vbyp byp_src 0 {vddd}
 * The extracted core renumbers its devices, so the K units' currents cannot be probed.
 erc rc_top 0 xdut.xcore.nr 0 1
 vrc rc_top rc_in 0
-xrc rc_in 0 0 sky130_fd_pr__res_high_po_2p85 l=40.7
+xrc1 rc_in rc1 0 sky130_fd_pr__res_high_po_2p85 l=9.23
+xrc2 rc1 rc2 0 sky130_fd_pr__res_high_po_2p85 l=9.23
+xrc3 rc2 rc3 0 sky130_fd_pr__res_high_po_2p85 l=9.23
+xrc4 rc3 0 0 sky130_fd_pr__res_high_po_2p85 l=9.23
 
 * Sink-biased copy of the core NMOS on vbn
 egm gcopy 0 xdut.vbn 0 1
 vgmd dcopy 0 0.6
-xgm dcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xgm dcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ vbyp byp_src 0 {vddd}
 * Core current through a sink-biased copy of the core NMOS on vbn
 egm gcopy 0 xdut.vbn 0 1
 vcc dcopy 0 0.6
-xcc dcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xcc dcopy gcopy 0 0 sky130_fd_pr__nfet_01v8 w=50 l=1 nf=4 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 .control
 set num_threads=1

@@ -38,7 +38,7 @@ set ::bmr_nmos_small {
     xoffcn 0.42 0.15 1 vcn enb VSS
 }
 # RCORE, res_high_po_2p85, drawn as four bars in series
-set ::bmr_rcore_len 40.7
+set ::bmr_rcore_len 36.92
 
 # Four rows, 38 um wide for the column between the filters. In each channel the
 # nets of the row above come first and those of the row below last, so stubs from

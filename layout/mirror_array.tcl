@@ -46,12 +46,12 @@ set ::array_p_row {
 }
 # Degeneration, res_high_po_2p85: each resistor two bars of half its length in series,
 # a dummy bar at each end (both ends on the rail)
-set ::array_r_len 66.7
+set ::array_r_len 65.44
 set ::array_n_res {VSS s0s nrs s1s pfs s2s bps VSS}
 set ::array_p_res {VDDA prs srs VDDA}
 # Cascode-bias replica resistors, two bars each, above the rows beside the P bank
-set ::array_bnrr_len 183
-set ::array_bprr_len 184
+set ::array_bnrr_len 181.74
+set ::array_bprr_len 182.74
 
 # Pads of a res_high_po_2p85 bank: bar centre and pad heights
 proc bar2_x {b k} { return [expr {[lindex $b 0] + 0.83 + 1.425 + 3.33 * $k}] }

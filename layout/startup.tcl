@@ -49,7 +49,7 @@ set ::startup_nmos {
     xok6 0.42 0.15 core_ok hdb VSS 0
 }
 # Margin resistor, res_high_po_0p35, drawn as bars in series
-set ::startup_rmargin_len 330.0
+set ::startup_rmargin_len 303.884
 set ::startup_rmargin_bars 28
 
 # Series pairs are joined by met1 links between abutted strips, so their inner

@@ -95,7 +95,7 @@ def table(results, bench):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run the shortest benches at the crossing corners")
     parser.add_argument("output", help="generated reStructuredText table")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--benches", default=",".join(BENCHES))

@@ -1,4 +1,4 @@
-"""Layout plot."""
+# Layout plot
 
 import argparse
 import sys
@@ -22,7 +22,7 @@ LAYERS = [
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw a GDS as a small PNG")
     parser.add_argument("gds")
     parser.add_argument("png")
     parser.add_argument("--width", type=int, default=640)
