@@ -20,10 +20,10 @@ $(COSIM_VVP): rtl/wake_sequencer.sv
 # Run the main job: typical wake-up and noise
 WAKE_TT := build/signoff/invela.sim.wake/spec/wake/tt
 
-run: cosim
+run: cosim layout
 	signoff sim signoff/invela.toml wake --corner tt
 	$(PYTHON) scripts/plot_wake.py $(WAKE_TT)/wake.dat $(WAKE_TT)/settled.dat doc/wake_tt.png \
-	  --title "Wake-up at tt (schematic)"
+	  --title "Wake-up at tt (extracted layout)"
 	signoff sim signoff/invela.toml noise --corner tt
 
 # Pass the tests: unit tests, then sign-off of every configuration
@@ -31,14 +31,19 @@ test: all layout
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
+# The configurations run at once, each line tagged with its name: each runs the noise
+# bench on the extracted core at every corner, which sets the time.
 signoff: cosim layout
-	@set -e; for config in signoff/*.toml; do \
+	@status=0; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
+	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config; \
-	done
-	@echo "== signoff/pending"
-	@cat signoff/pending
+	  bash -o pipefail -c "signoff run $$config 2>&1 | sed -u 's/^/$$name: /'" & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # Run each block's shortest benches at the crossings, outside CI
 crossings: cosim layout

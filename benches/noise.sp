@@ -31,9 +31,9 @@ set num_threads=1
 
 * Operating point by pseudo-transient: a plain op misses Newton on this core, and the
 * kit's res_xhigh_po then errors in gmin stepping. Each noise analysis repeats it, and
-* 10 ms is over ten times R_f C_f. Steps of 3 us or more drive res_xhigh_po's square
-* root out of range at ss, -40 C with low-resistance poly.
-optran 0 0 0 2u 10m 0
+* 10 ms is over ten times R_f C_f. On the extracted core, steps of 1 us or more let the
+* nodes between resistor bars overshoot until a bar's resistance turns negative.
+optran 0 0 0 0.5u 10m 0
 
 * Spectra land in plots noise1, noise3, noise5 and noise7
 noise v(n0) vsup dec 1 1k 10k

@@ -202,7 +202,22 @@ full-current bias replicas. That needs 57% of the space covered by devices, wher
 generator-placed blocks reach 11% (filter switch bands) to 49% (bmr_core). *Next:* the
 non-matching resistors (bias replicas, RCORE, the detector's margin resistor) in the
 free strips under the MIMs, a denser array, compact filter bands, and less resistor
-area in the circuit. Rows core_width and core_height stay open with this figure.
+area in the circuit.
+
+**The drawn core does not fit the tile (second attempt, layout only).**
+The bias replicas and the detector's margin resistor were placed in the free strips
+under the MIM stacks (xbnrr over the substrate under filter_n, xbprr in filter_p's
+n-well on VDDA, the margin resistor beside filter_n's delay resistor), and the core
+passed DRC there. It gained almost nothing while the array stayed outside, so the move
+was not kept. The count that decides it: with those resistors under the MIMs, about
+5,450 um2 of device boxes remain to place (degeneration banks 2,700, array transistors
+2,240, start-up 510); at bmr_core's 49% coverage, the densest block drawn, they need
+about 11,100 um2, and the tile offers about 10,500 um2 before the wiring between the
+pieces (about 1,500 um2 today). The gap is 2,000 to 3,000 um2. *Next:* the degeneration
+resistors as res_high_po_1p41 at half the length (banks from about 2,700 to 950 um2),
+which takes each resistor's body from 190 to 47 um2 and its matching from about 0.3 to
+0.6%, with the replicas at the same width. Row core_width stays open at 296.4 um; the
+height is 225 um.
 
 **A second GDS write dropped res_xhigh_po's marker.**
 Writing the GDS twice in one Magic session silently dropped the URPM layer (79/20), and
@@ -234,3 +249,15 @@ resistance negative above about 1.2 kV across it, and the nodes between the draw
 of the trailing delay resistor carry only femtofarads, so an overshoot runs away; the
 noisy resistor's sqrt(4kT/R) then fails. A supply ramp in the pseudo-transient and a
 1e15 ohm node shunt did not help. *Fix:* 0.5 us steps.
+
+**The extracted core gave 8% less current.**
+On the first extracted core the outputs at tt were 9.20 uA (output_typical 8.0%) while
+the schematic gave 10.10 uA. RCORE was drawn as four bars, and each bar's two contact
+heads add about 0.14 kOhm, so the drawn RCORE was 5.21 kOhm against 4.78; the
+detector's margin resistor (28 bars) was 8% high and each degeneration resistor (two
+bars) 1.9% high. *Fix:* the schematics describe every drawn bar as its own series
+resistor, shortened so that the total keeps its designed value (RCORE four bars of
+9.23 um, degeneration two of 32.72 um, the bias replicas two of 90.87 and 91.37 um, the
+margin resistor 28 of 10.853 um), and every multi-finger transistor carries its drawn
+finger count (nf), which selects the same model bin as the drawn fingers. Schematic and
+extracted core now both give 10.10 uA at tt.

@@ -4,44 +4,54 @@ Invela is a low-noise constant-gm bias macro for sensor-interface chips on SKY13
 gives you four cascoded 10 uA outputs, three sinks and one source, whose gate lines pass
 through a switched-bypass RC filter. A power-down pin stops it, and a SystemVerilog
 wake-up sequencer closes the filter's bypass while the core restarts and opens it once
-the lines have settled. The macro is planned to fit a Tiny Tapeout 1x2 tile; this
-release is the schematic, not yet drawn.
+the lines have settled. The analog core is drawn in Magic from the kit's generators and
+every row is signed off on its extracted netlist. The drawn core is 296.4 by 225 um, so
+it does not yet fit the Tiny Tapeout 1x2 tile (160 by 225 um) it is planned for.
 
 ```
-  invela_core (VDDA)
-    pd ─► enable buffers ─► en, enb
+  invela_core (VDDA; VDDD for the level shifters)
+    pd ─► level shifter ─► enable buffers ─► en, enb
     startup ──kick vbp, vcp, vcn──► bmr_core ──vgn_ref, vcna──► mirror_array
        ▲  │                                                    │  │  │
        └──┼── current sense through both cascodes    vgn_ref ──┘  │  └── vgp_ref
-          │                                            ▼          │        ▼
+          │   headroom replica of the P feed                   ▼  │        ▼
           │                                filter_n (R_f, C_f)    │  filter_p (R_f, C_f)
-          │ core_ok                                    │ vgn      │        │ vgp
+          │ core_ok ─► level shifter                   │ vgn      │        │ vgp
           ▼                                            └────► unit stacks ◄┘
-  wake_sequencer (VDDD; clk, rst_n, pd) ──byp──► both filters      │
+  wake_sequencer (VDDD; clk, rst_n, pd) ──byp─► level shifter ─► both filters
           └─► ready                              isnk0, isnk1, isnk2, isrc
 ```
 
 | Block | File | Job |
 |---|---|---|
 | bmr_core | `analog/bmr_core.spice` | cascoded constant-gm reference, 10 uA nominal |
-| startup | `analog/startup.spice` | kicks vbp, vcp and vcn; releases on current through both cascodes; raises core_ok |
-| mirror_array | `analog/mirror_array.spice` | degenerated, cascoded unit devices: N and P reference diodes, three sinks, one source |
+| startup | `analog/startup.spice` | kicks vbp, vcp and vcn; releases on current through both cascodes; raises core_ok once a replica of the reference paths has its headroom |
+| mirror_array | `analog/mirror_array.spice` | degenerated, cascoded unit devices: N and P reference diodes, three sinks, one source, cascode-bias replicas |
 | noise_filter | `analog/noise_filter.spice` | R_f 50 MOhm (16 segments), C_f 15 pF, body-tied nfet bypass with quarter taps |
-| invela_core | `analog/invela_core.spice` | the analog macro: enable buffers, the blocks above, wire-load estimates |
+| level_shifter | `analog/level_shifter.spice` | cross-coupled level shifter for pd, byp and core_ok between VDDD and VDDA |
+| invela_core | `analog/invela_core.spice` | the drawn analog macro: level shifters, enable buffers and the blocks above |
 | invela | `analog/invela.spice` | invela_core with the sequencer |
 | wake_sequencer | `rtl/wake_sequencer.sv` | two-flop synchroniser on core_ok, count of 9 clocks, byp and ready |
+
+The schematics describe what is drawn: every poly resistor is written as its drawn
+bars, each shortened for its contact heads, and every multi-finger transistor carries
+its finger count.
 
 ## Ports
 
 | Port | Direction | Meaning |
 |---|---|---|
 | VDDA, VSS | supply | analog supply, 1.62 to 1.98 V |
-| VDDD | supply | sequencer supply |
-| pd | in | high: power-down, outputs off, bypass closed |
-| clk, rst_n | in | sequencer clock and active-low reset |
-| isnk0, isnk1, isnk2 | out | 10 uA sinks |
-| isrc | out | 10 uA source |
-| ready | out | high once the bypass has opened |
+| VDDD | supply | sequencer and logic-side supply, 1.62 to 1.98 V, either side of VDDA |
+| pd | in | high: power-down, outputs off, bypass closed (VDDD level) |
+| clk, rst_n | in | sequencer clock and active-low reset (VDDD level) |
+| isnk0, isnk1, isnk2 | out | 10 uA sinks, 0.4 V or more |
+| isrc | out | 10 uA source, 1.2 V or less at the pad |
+| ready | out | high once the bypass has opened (VDDD level) |
+
+core_ok rises only when the core conducts and VDDA gives the reference paths their
+headroom: it passes as VDDA rises through 1.50 to 1.53 V and drops out below 1.37 to
+1.41 V, so a supply dip or a slow ramp closes the bypass and restarts the count.
 
 ## Results
 
@@ -85,36 +95,56 @@ row they aim at. The wake-up at tt settles in 10.22 us and the bypass opens at
 Rows and parts not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
 
+## Layout
+
+`make layout` draws invela_core with `layout/invela_core.tcl`, which places the kit's
+Magic device generators block by block (one file each under `layout/`) and wires them,
+and writes `build/layout/invela_core.gds`. The two filters' ten MIM units each stand over
+their R_f (filter_p's in an n-well on VDDA), the VDDA and VSS met4 stripes run from the
+bottom edge to the top between the filters, and the ports sit on the bottom edge. The
+mirror array and the start-up lie right of filter_p, outside the tile; the two attempts
+to fit them are in `doc/failures.rst`. `make layout-png` draws the picture below with
+KLayout's Python module (`$PYTHON_EXE`).
+
+![Drawn core](doc/layout.png)
+
 ## Using it
 
 You need `signoff`, the project's sign-off command, on your PATH, together with
-ngspice, Icarus Verilog, Yosys, OpenROAD and the SKY130 kit under `$PDK_ROOT`. Only a
-`signoff run` whose last line is `SIGNOFF PASS` is signed off; this release ends in
-`SIGNOFF OPEN`, because the rows in `signoff/pending` are still open.
+ngspice, Icarus Verilog, Yosys, OpenROAD, Magic and the SKY130 kit under `$PDK_ROOT`.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; this release ends
+in `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open.
 
 Run the main job, the typical wake-up and noise benches, which print their figures:
 
     make run
 
 Pass the tests, the unit tests and then the sign-off of every configuration in
-`signoff/`:
+`signoff/` (`invela.toml` for the macro, `invela_core.toml` for the drawn core's DRC,
+LVS and its own noise row):
 
     make test
 
-`.ci/run` installs what the tests need and calls `make test`. On 8 cores a clean-clone
-run with an empty HOME took 1209 s, about 20 minutes (commit b03abbe): 51 s of unit tests,
-542 s of spec rows and 615 s of planted faults.
+`.ci/run` installs what the tests need and calls `make test`. CI_TIME_PLACEHOLDER
 
-The sign-off notes that the operating points of eight benches came from ngspice's
+Run the shortest benches at the sixteen crossing corners, outside CI (about 20 minutes
+on 8 cores on the schematic); the results are in `doc/crossings.rst`:
+
+    make crossings
+
+The sign-off notes that the operating points of several benches came from ngspice's
 transient fallback. That is by design: a plain `op` of the weak-inversion core misses
 Newton (see `doc/failures.rst`), so the benches take their operating point with
-`optran`. The dc-type benches take it in power-down, release pd by transient and average
-each figure over the last microseconds of a trace that runs 8 us or more past the
-release (the power-down bench stays in power-down and averages from 5 to 10 us). The
-noise bench runs `optran` for 20 ms with the macro on, so R_f C_f has settled.
+`optran`. The dc-type benches and the wake and dip benches take it in power-down and
+release pd by transient; the dc-type benches average each figure over the last
+microseconds of a trace that runs 8 us or more past the release. The noise bench runs
+`optran` for 10 ms in 0.5 us steps with the macro on, so R_f C_f has settled; larger
+steps diverge on the extracted core.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings and the test or run covering each.
 - `doc/failures.rst`: each design failure met on the way, with its cause and fix.
+- `doc/crossings.rst`: the crossing runs, with the generated `doc/crossings_results.rst`.
 - `doc/wake_tt.png`: the wake-up at tt on the schematic; `make run` draws it again.
+- `doc/layout.png`: the drawn core; `make layout-png` draws it again.
