@@ -35,27 +35,24 @@ set num_threads=1
 * nodes between resistor bars overshoot until a bar's resistance turns negative.
 optran 0 0 0 0.5u 10m 0
 
-* Spectra land in plots noise1, noise3, noise5 and noise7
+* Sink 0 and the source; spectra land in plots noise1 and noise3
+* Sinks 1 and 2 repeat sink 0's stack on the same filtered line, and each noise
+* analysis repeats the 10 ms operating point, so only sink 0 stands for the sinks. On
+* the extracted core at tt, ss_cold and ff_hot sink 0 was the worst of the three sinks.
 noise v(n0) vsup dec 1 1k 10k
-noise v(n1) vsup dec 1 1k 10k
-noise v(n2) vsup dec 1 1k 10k
 noise v(n3) vsup dec 1 1k 10k
 
-* Worst of the four outputs, in pA/rtHz
-let at1k = vector(4)
-let at10k = vector(4)
+* Worst of the outputs, in pA/rtHz
+let at1k = vector(2)
+let at10k = vector(2)
 let at1k[0] = noise1.onoise_spectrum[0]
 let at1k[1] = noise3.onoise_spectrum[0]
-let at1k[2] = noise5.onoise_spectrum[0]
-let at1k[3] = noise7.onoise_spectrum[0]
 let at10k[0] = noise1.onoise_spectrum[1]
 let at10k[1] = noise3.onoise_spectrum[1]
-let at10k[2] = noise5.onoise_spectrum[1]
-let at10k[3] = noise7.onoise_spectrum[1]
 let in_1k_pa = vecmax(at1k) * 1e12
 let in_10k_pa = vecmax(at10k) * 1e12
 let sink0_10k_pa = at10k[0] * 1e12
-let source_10k_pa = at10k[3] * 1e12
+let source_10k_pa = at10k[1] * 1e12
 print in_10k_pa in_1k_pa sink0_10k_pa source_10k_pa
 .endc
 .end

@@ -219,10 +219,13 @@ the entry says otherwise.
      - medium
      - The degeneration (2.2 by 51 um), RCORE (1 um) and the replicas (0.5 um) had
        widths that the kit's generators do not draw.
-     - Every poly resistor is at a drawable width with that width's own model:
-       degeneration 2.85 by 66.7 um (7.71 kOhm, 190 um2), RCORE 2.85 by 40.7 um, the
-       bias replicas 2.85 um, R_f and the trailing delay 0.35 um in whole bars. The
-       headroom detector's margin resistor is 0.35 um, because it tracks no drawn
-       resistor and would be 2.8 mm long at 2.85 um.
-     - Mismatch, 30 samples at tt: sigma 0.270 to 0.443%. Noise at tt, ss_cold and
-       ff_hot: 3.36, 2.82 and 4.16 pA/rtHz. LVS of the drawn core.
+     - Every poly resistor is at a drawable width with that width's own model, and the
+       schematic writes it as its drawn bars, each shortened for its contact heads:
+       degeneration two bars of 2.85 by 32.72 um (7.74 kOhm, 190 um2), RCORE four of
+       2.85 by 9.23 um, the bias replicas two bars at 2.85 um, R_f and the trailing
+       delay 0.35 um in whole bars. The headroom detector's margin resistor is 0.35 um,
+       because it tracks no drawn resistor and would be 2.8 mm long at 2.85 um.
+     - LVS of the drawn core (``signoff/invela_core.toml``): match. Mismatch, 30
+       samples at tt on the extracted core: sigma 0.28 to 0.38%. Noise on the
+       extracted core at tt, ss_cold and ff_hot: in the sign-off run the README
+       names.
