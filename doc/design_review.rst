@@ -189,7 +189,8 @@ the entry says otherwise.
        1.41 V, clear of the wake bench's 1.52 V droop floor.
      - The dip bench (VDDA to 1.0 V for 10 us) and the project row dip_recovery, at most
        20 us at every corner: at least 49.95 us on the first circuit, 10.2 to 11.2 us
-       now.
+       on the schematic now. On the extracted core the ss_cold case still fails
+       (core_ok stays high in the dip); the row is open in ``signoff/pending``.
    * - T4
      - high
      - VDDD up and rst_n high while VDDA ramps over 1 ms: core_ok rose near 0.9 V and

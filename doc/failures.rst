@@ -261,3 +261,14 @@ resistor, shortened so that the total keeps its designed value (RCORE four bars 
 margin resistor 28 of 10.853 um), and every multi-finger transistor carries its drawn
 finger count (nf), which selects the same model bin as the drawn fingers. Schematic and
 extracted core now both give 10.10 uA at tt.
+
+**core_ok stayed high through the dip on the extracted core at ss_cold.**
+On the extracted core at ss_cold the dip to 1.0 V for 10 us starves the core to 1.7% of
+its current, and core_ok stays high through the dip, so the bypass stays open and the
+outputs are still 1.9% off 50 us after the supply returns (dip bench, sign-off run on
+the extracted core). The schematic recovers in 11.2 us there, and the extracted core
+recovers at tt in 10.2 us. The detector's comparator and the kick's sense node are
+pulled down by currents that scale with the starved core, nanoamps in the dip, against
+the extracted wiring capacitance. *Next:* a pull-down on the detector's output whose
+strength does not scale with the core current, so core_ok falls within the dip at
+every corner. Row dip_recovery stays open until then.
