@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # Supply-dip recovery time
 
-import argparse
 import os
 import sys
 
@@ -9,7 +8,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from wake_settle import (BAND, MIN_ROWS, PREFIX, SettleError, deviation,  # noqa: E402
-                         falling_crossing, last_exit, read_settled, read_table)
+                         falling_crossing, last_exit, read_settled, read_table,
+                         run_command)
 
 # A record that ends inside the dip's aftermath gives no time, only a lower bound, so the
 # bench must run at least twice the row's 20 us past the supply's return.
@@ -138,25 +138,7 @@ def measure(dip_path, settled_path):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Recovery time from the dip bench's wrdata files.")
-    parser.add_argument("files", nargs="*", metavar="FILE",
-                        help="DIP_DAT SETTLED_DAT (default: dip.dat and settled.dat in $SIGNOFF_DIR)")
-    arguments = parser.parse_args()
-    if len(arguments.files) == 2:
-        dip_path, settled_path = arguments.files
-    elif not arguments.files and os.environ.get("SIGNOFF_DIR"):
-        folder = os.environ["SIGNOFF_DIR"]
-        dip_path = os.path.join(folder, "dip.dat")
-        settled_path = os.path.join(folder, "settled.dat")
-    else:
-        parser.error("give DIP_DAT SETTLED_DAT, or set SIGNOFF_DIR")
-
-    try:
-        figures = measure(dip_path, settled_path)
-    except SettleError as error:
-        sys.exit(f"dip_settle: FAIL: {error}")
-    for name, value in figures:
-        print(f"{name} = {value:.4f}")
+    run_command("dip_settle", "dip.dat", "Recovery time", measure)
 
 
 if __name__ == "__main__":

@@ -184,26 +184,32 @@ def measure(wake_path, settled_path):
     return figures
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Wake-up time from the wake bench's wrdata files.")
+def run_command(tool, trace, what, measure_files):
+    """Read TRACE and settled.dat from the arguments or $SIGNOFF_DIR, print the figures."""
+    parser = argparse.ArgumentParser(description=f"{what} from the {trace.split('.')[0]} bench's wrdata files.")
+    upper = trace.split(".")[0].upper()
     parser.add_argument("files", nargs="*", metavar="FILE",
-                        help="WAKE_DAT SETTLED_DAT (default: wake.dat and settled.dat in $SIGNOFF_DIR)")
+                        help=f"{upper}_DAT SETTLED_DAT (default: {trace} and settled.dat in $SIGNOFF_DIR)")
     arguments = parser.parse_args()
     if len(arguments.files) == 2:
-        wake_path, settled_path = arguments.files
+        trace_path, settled_path = arguments.files
     elif not arguments.files and os.environ.get("SIGNOFF_DIR"):
         folder = os.environ["SIGNOFF_DIR"]
-        wake_path = os.path.join(folder, "wake.dat")
+        trace_path = os.path.join(folder, trace)
         settled_path = os.path.join(folder, "settled.dat")
     else:
-        parser.error("give WAKE_DAT SETTLED_DAT, or set SIGNOFF_DIR")
+        parser.error(f"give {upper}_DAT SETTLED_DAT, or set SIGNOFF_DIR")
 
     try:
-        figures = measure(wake_path, settled_path)
+        figures = measure_files(trace_path, settled_path)
     except SettleError as error:
-        sys.exit(f"wake_settle: FAIL: {error}")
+        sys.exit(f"{tool}: FAIL: {error}")
     for name, value in figures:
         print(f"{name} = {value:.4f}")
+
+
+def main():
+    run_command("wake_settle", "wake.dat", "Wake-up time", measure)
 
 
 if __name__ == "__main__":
