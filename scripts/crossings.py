@@ -9,6 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from sim_figures import parse_figures
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tests/cases/crossings.toml"
 BENCHES = ["dc", "margins", "gm", "supply", "noise", "pd", "wake", "dip"]
@@ -29,7 +31,6 @@ SHOWN = {
     "startup": ["err_pct", "inject_na"],
 }
 
-FIGURES = re.compile(r"^(?P<bench>\S+) (?P<where>[^:]+): (?P<figures>.*)$")
 ROW = re.compile(r"^row (?P<row>\S+), (?P<verdict>.*)$")
 
 
@@ -44,22 +45,8 @@ def crossing_corners(config):
 
 def parse(text, bench):
     """Printed figures by run, and signoff's row lines."""
-    runs, rows = {}, []
-    for line in text.splitlines():
-        match = FIGURES.match(line)
-        if match and match["bench"] == bench:
-            figures = {}
-            for item in match["figures"].split(", "):
-                name, _, value = item.partition("=")
-                try:
-                    figures[name] = float(value)
-                except ValueError:
-                    figures[name] = value
-            runs[match["where"]] = figures
-        match = ROW.match(line)
-        if match:
-            rows.append((match["row"], match["verdict"]))
-    return runs, rows
+    rows = [(match["row"], match["verdict"]) for match in map(ROW.match, text.splitlines()) if match]
+    return parse_figures(text, bench, strict=False), rows
 
 
 def run_one(config, bench, corner, out):

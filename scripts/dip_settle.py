@@ -7,9 +7,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wake_settle import (BAND, MIN_ROWS, PREFIX, SettleError, deviation,  # noqa: E402
-                         falling_crossing, last_exit, read_settled, read_table,
-                         run_command)
+from wake_settle import (BAND, PREFIX, SettleError, deviation, falling_crossing,  # noqa: E402
+                         last_exit, read_files, run_command)
 
 # A record that ends inside the dip's aftermath gives no time, only a lower bound, so the
 # bench must run at least twice the row's 20 us past the supply's return.
@@ -32,22 +31,6 @@ def last_falling_crossing(time, values, level, after):
     return found
 
 
-def read_dip(path):
-    names, data = read_table(path)
-    if len(data) < MIN_ROWS:
-        raise SettleError(f"{path}: {len(data)} rows, at least {MIN_ROWS} needed")
-    for name in ("time", "vdda", "byp"):
-        if name not in names:
-            raise SettleError(f"{path}: no column {name}")
-    outputs = [name for name in names if name.startswith(PREFIX)]
-    if not outputs:
-        raise SettleError(f"{path}: no {PREFIX}* columns")
-    columns = {name: data[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(columns["time"]) < 0):
-        raise SettleError(f"{path}: time runs backwards")
-    return columns, outputs
-
-
 def find_dip(time, vdda):
     top, floor = np.max(vdda), np.min(vdda)
     if top - floor < MIN_DEPTH:
@@ -64,26 +47,8 @@ def find_dip(time, vdda):
 
 def measure(dip_path, settled_path):
     """Return the figures, in print order."""
-    progress(f"reading {dip_path}")
-    columns, outputs = read_dip(dip_path)
+    columns, outputs, settled = read_files(dip_path, settled_path, ("vdda", "byp"), progress)
     time = columns["time"]
-    progress(f"{len(time)} rows from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us,"
-             f" outputs {' '.join(outputs)}")
-    progress(f"reading {settled_path}")
-    settled = read_settled(settled_path)
-
-    # match the outputs of both files
-    only_dip = sorted(set(outputs) - set(settled))
-    only_settled = sorted(set(settled) - set(outputs))
-    if only_dip or only_settled:
-        raise SettleError("the files name different outputs:"
-                          f" only in the transient {only_dip or 'none'},"
-                          f" only in the settled values {only_settled or 'none'}")
-    zero = [name for name in outputs if settled[name] == 0]
-    if zero:
-        raise SettleError(f"settled value is zero for {', '.join(zero)}")
-    for name in outputs:
-        progress(f"settled {name} {settled[name]:.6e} A")
 
     # find the dip
     start, end, floor, level = find_dip(time, columns["vdda"])

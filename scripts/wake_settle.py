@@ -60,11 +60,12 @@ def read_table(path):
     return names, np.array(rows)
 
 
-def read_wake(path):
+def read_trace(path, required):
+    """Read a transient's wrdata file: its columns by name and its output columns."""
     names, data = read_table(path)
     if len(data) < MIN_ROWS:
         raise SettleError(f"{path}: {len(data)} rows, at least {MIN_ROWS} needed")
-    for name in ("time", "pd", "byp"):
+    for name in ("time",) + tuple(required):
         if name not in names:
             raise SettleError(f"{path}: no column {name}")
     outputs = [name for name in names if name.startswith(PREFIX)]
@@ -74,6 +75,10 @@ def read_wake(path):
     if np.any(np.diff(columns["time"]) < 0):
         raise SettleError(f"{path}: time runs backwards")
     return columns, outputs
+
+
+def read_wake(path):
+    return read_trace(path, ("pd", "byp"))
 
 
 def read_settled(path):
@@ -101,6 +106,34 @@ def falling_crossing(time, values, level, after=-math.inf):
     return None
 
 
+def read_files(trace_path, settled_path, required, report):
+    """Read a transient and its settled values, which must name the same outputs."""
+    report(f"reading {trace_path}")
+    columns, outputs = read_trace(trace_path, required)
+    time = columns["time"]
+    report(f"{len(time)} rows from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us,"
+           f" outputs {' '.join(outputs)}")
+    report(f"reading {settled_path}")
+    settled = read_settled(settled_path)
+    match_outputs(outputs, settled, report)
+    return columns, outputs, settled
+
+
+def match_outputs(outputs, settled, report):
+    """Check that the transient and the settled values name the same nonzero outputs."""
+    only_trace = sorted(set(outputs) - set(settled))
+    only_settled = sorted(set(settled) - set(outputs))
+    if only_trace or only_settled:
+        raise SettleError("the files name different outputs:"
+                          f" only in the transient {only_trace or 'none'},"
+                          f" only in the settled values {only_settled or 'none'}")
+    zero = [name for name in outputs if settled[name] == 0]
+    if zero:
+        raise SettleError(f"settled value is zero for {', '.join(zero)}")
+    for name in outputs:
+        report(f"settled {name} {settled[name]:.6e} A")
+
+
 def deviation(values, settled):
     return (values - settled) / abs(settled)
 
@@ -119,26 +152,8 @@ def last_exit(time, values, settled):
 
 def measure(wake_path, settled_path):
     """Return the figures in microseconds, in print order."""
-    progress(f"reading {wake_path}")
-    columns, outputs = read_wake(wake_path)
+    columns, outputs, settled = read_files(wake_path, settled_path, ("pd", "byp"), progress)
     time = columns["time"]
-    progress(f"{len(time)} rows from {time[0] * 1e6:.3f} to {time[-1] * 1e6:.3f} us,"
-             f" outputs {' '.join(outputs)}")
-    progress(f"reading {settled_path}")
-    settled = read_settled(settled_path)
-
-    # match the outputs of both files
-    only_wake = sorted(set(outputs) - set(settled))
-    only_settled = sorted(set(settled) - set(outputs))
-    if only_wake or only_settled:
-        raise SettleError("the files name different outputs:"
-                          f" only in the transient {only_wake or 'none'},"
-                          f" only in the operating point {only_settled or 'none'}")
-    zero = [name for name in outputs if settled[name] == 0]
-    if zero:
-        raise SettleError(f"settled value is zero for {', '.join(zero)}")
-    for name in outputs:
-        progress(f"settled {name} {settled[name]:.6e} A")
 
     # find the release and the opening
     pd_high = np.max(columns["pd"])

@@ -1,33 +1,16 @@
 # Shared bench runner for the project tests
 
-import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/invela.toml"
-LINE = re.compile(r"^(?P<bench>\S+) (?P<where>[^:]+): (?P<figures>.*)$")
-
-
-def parse_figures(text, bench):
-    """Map each run's label ('tt', 'tt temp=27 vdd=1.8') to its printed figures."""
-    runs = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if not match or match["bench"] != bench:
-            continue
-        figures = {}
-        for item in match["figures"].split(", "):
-            name, _, value = item.partition("=")
-            try:
-                figures[name] = float(value)
-            except ValueError:
-                raise AssertionError(f"unparsed figure in: {line}")
-        runs[match["where"]] = figures
-    return runs
+sys.path.insert(0, str(ROOT / "scripts"))
+from sim_figures import parse_figures  # noqa: E402
 
 
 @pytest.fixture

@@ -1,16 +1,14 @@
 # Supply-dip recovery script tests
 
 import math
-import os
-import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
+from settle_files import (check, drop_header, figures, rename_column, replace_field,
+                          run_script, time_grid, write_wrdata)
+from settle_files import check_failure as failure
 
-ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "scripts/dip_settle.py"
 LN100 = math.log(100)
 HIGH = 1.8
@@ -21,13 +19,9 @@ OPENING = 15e-6
 UNIT = 10e-6
 
 
-# Waveforms are made here at test time, in pytest's temporary folders, so tests/cases holds none.
-
-def time_grid(stop=100e-6):
-    """Uneven steps of 5 to 25 ns, as ngspice's own time steps are uneven."""
-    steps = np.random.default_rng(11).uniform(5e-9, 25e-9, int(stop / 5e-9))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return time[time <= stop]
+def grid(stop=100e-6):
+    """Steps of 5 to 25 ns."""
+    return time_grid(stop, 11, 25e-9)
 
 
 def ramp(time, middle, width=100e-9):
@@ -59,17 +53,9 @@ def recovery(settled, tau, end=DIP_END, final=None):
     return waveform
 
 
-def write_wrdata(path, names, columns):
-    """Write the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
-    lines = [" " + "".join(f"{name:<16}" for name in names).rstrip() + " "]
-    for row in zip(*columns):
-        lines.append("".join(f" {value:.8e} " for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def write_case(folder, outputs, vdda=supply, byp=None, order=None, settled_order=None, time=None):
     """outputs maps a column name to (settled value, waveform function of time)."""
-    time = time_grid() if time is None else time
+    time = grid() if time is None else time
     columns = {"time": time, "vdda": vdda(time), "byp": (byp or bypass())(time)}
     for name, (_, waveform) in outputs.items():
         columns[name] = waveform(time)
@@ -86,23 +72,7 @@ def four_outputs(taus):
 
 
 def run(folder, *arguments, env_folder=True):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if env_folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    print(result.stdout + result.stderr)
-    return result
-
-
-def figures(result):
-    found = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return run_script(SCRIPT, folder, *arguments, env_folder=env_folder)
 
 
 def measured(folder):
@@ -111,17 +81,8 @@ def measured(folder):
     return figures(result)
 
 
-def check(name, value, expected, tolerance=0.01):
-    print(f"check {name}: measured {value:.4f}, expected {expected:.4f} (within {tolerance})")
-    assert value == pytest.approx(expected, abs=tolerance)
-
-
 def check_failure(result, *words):
-    print(f"check failure: exit {result.returncode}, message names {words}, no t_recover_us")
-    assert result.returncode != 0
-    assert "t_recover_us" not in result.stdout
-    for word in words:
-        assert word in result.stderr
+    failure(result, "t_recover_us", *words)
 
 
 # Recovery of clean waveforms
@@ -186,7 +147,7 @@ def test_still_off_gives_lower_bound(tmp_path):
     outputs["out_source"] = (UNIT, recovery(UNIT, 1e-6, final=0.97 * UNIT))
     write_case(tmp_path, outputs)
     found = measured(tmp_path)
-    time = time_grid()
+    time = grid()
     check("end_err_pct", found["end_err_pct"], 3.0, tolerance=1e-3)
     check("t_recover_us", found["t_recover_us"], (time[-1] - DIP_END) * 1e6)
 
@@ -230,7 +191,7 @@ def test_two_dips(tmp_path):
 
 def test_short_tail(tmp_path):
     write_case(tmp_path, four_outputs({"sink0": 1e-6, "sink1": 1e-6, "sink2": 1e-6, "source": 1e-6}),
-               time=time_grid(stop=80e-6))
+               time=grid(80e-6))
     check_failure(run(tmp_path), "after the dip")
 
 
@@ -255,26 +216,11 @@ def test_missing_file(tmp_path, name):
     check_failure(run(tmp_path), name, "missing")
 
 
-def replace_field(path, line, column, text):
-    lines = path.read_text().splitlines()
-    fields = lines[line].split()
-    fields[column] = text
-    lines[line] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def rename_column(path, old, new):
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace(old, new)
-    path.write_text("\n".join(lines) + "\n")
-
-
 GARBLED = {
     "text in a field": ("dip.dat", lambda path: replace_field(path, 500, 3, "1.0e-05x"), "not a number"),
     "nan sample": ("dip.dat", lambda path: replace_field(path, 700, 4, "nan"), "nan"),
     "nan settled": ("settled.dat", lambda path: replace_field(path, 1, 2, "nan"), "nan"),
-    "no header": ("dip.dat", lambda path: path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n"),
-                  "wr_vecnames"),
+    "no header": ("dip.dat", drop_header, "wr_vecnames"),
     "no supply": ("dip.dat", lambda path: rename_column(path, "vdda", "vddd"), "no column vdda"),
     "no bypass": ("dip.dat", lambda path: rename_column(path, "byp", "bpy"), "no column byp"),
     "outputs differ": ("settled.dat", lambda path: rename_column(path, "out_sink2", "out_sink9"),

@@ -1,8 +1,6 @@
 # Wake-up settling script tests
 
 import math
-import os
-import re
 import shutil
 import struct
 import subprocess
@@ -12,8 +10,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy.optimize import brentq
+from settle_files import (ROOT, add_row, check, drop_field, drop_header, figures, keep_lines,
+                          rename_column, replace_field, run_script, time_grid, write_wrdata)
+from settle_files import check_failure as failure
 
-ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = "scripts/wake_settle.py"
 PLOT = "scripts/plot_wake.py"
 LN100 = math.log(100)
@@ -23,13 +23,9 @@ HIGH = 1.8
 UNIT = 10e-6
 
 
-# Waveforms are made here at test time, in pytest's temporary folders, so tests/cases holds none.
-
-def time_grid(stop=40e-6):
-    """Uneven steps of 5 to 15 ns, as ngspice's own time steps are uneven."""
-    steps = np.random.default_rng(7).uniform(5e-9, 15e-9, int(stop / 5e-9))
-    time = np.concatenate([[0.0], np.cumsum(steps)])
-    return time[time <= stop]
+def grid(stop=40e-6):
+    """Steps of 5 to 15 ns."""
+    return time_grid(stop, 7, 15e-9)
 
 
 def edge(time, middle, falling=True, width=100e-9):
@@ -42,18 +38,10 @@ def exponential(time, settled, tau, start=RELEASE):
     return settled * (1 - np.exp(-after / tau))
 
 
-def write_wrdata(path, names, columns):
-    """Write the layout of ngspice's wrdata with wr_singlescale and wr_vecnames."""
-    lines = [" " + "".join(f"{name:<16}" for name in names).rstrip() + " "]
-    for row in zip(*columns):
-        lines.append("".join(f" {value:.8e} " for value in row))
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def write_case(folder, outputs, release=RELEASE, opening=OPENING, pd=None, byp=None, order=None,
                settled_order=None, time=None):
     """outputs maps a column name to (settled value, waveform function of time)."""
-    time = time_grid() if time is None else time
+    time = grid() if time is None else time
     columns = {
         "time": time,
         "pd": edge(time, release) if pd is None else pd(time),
@@ -70,23 +58,7 @@ def write_case(folder, outputs, release=RELEASE, opening=OPENING, pd=None, byp=N
 
 
 def run(folder, *arguments, env_folder=True):
-    environment = dict(os.environ)
-    environment.pop("SIGNOFF_DIR", None)
-    if env_folder:
-        environment["SIGNOFF_DIR"] = str(folder)
-    result = subprocess.run([sys.executable, SCRIPT, *arguments], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    print(result.stdout + result.stderr)
-    return result
-
-
-def figures(result):
-    found = {}
-    for line in result.stdout.splitlines():
-        match = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    return found
+    return run_script(SCRIPT, folder, *arguments, env_folder=env_folder)
 
 
 def measured(folder):
@@ -95,17 +67,8 @@ def measured(folder):
     return figures(result)
 
 
-def check(name, value, expected, tolerance=0.01):
-    print(f"check {name}: measured {value:.4f}, expected {expected:.4f} (within {tolerance} us)")
-    assert value == pytest.approx(expected, abs=tolerance)
-
-
 def check_failure(result, *words):
-    print(f"check failure: exit {result.returncode}, message names {words}, no t_wake_us")
-    assert result.returncode != 0
-    assert "t_wake_us" not in result.stdout
-    for word in words:
-        assert word in result.stderr
+    failure(result, "t_wake_us", *words)
 
 
 def four_outputs(taus):
@@ -253,39 +216,6 @@ def test_missing_file(tmp_path, name):
     write_case(tmp_path, four_outputs({"sink0": 1e-6, "sink1": 1e-6, "sink2": 1e-6, "source": 1e-6}))
     (tmp_path / name).unlink()
     check_failure(run(tmp_path), name, "missing")
-
-
-def replace_field(path, line, column, text):
-    lines = path.read_text().splitlines()
-    fields = lines[line].split()
-    fields[column] = text
-    lines[line] = " ".join(fields)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def drop_field(path, line):
-    lines = path.read_text().splitlines()
-    lines[line] = " ".join(lines[line].split()[:-1])
-    path.write_text("\n".join(lines) + "\n")
-
-
-def keep_lines(path, count):
-    path.write_text("\n".join(path.read_text().splitlines()[:count]) + "\n")
-
-
-def drop_header(path):
-    path.write_text("\n".join(path.read_text().splitlines()[1:]) + "\n")
-
-
-def rename_column(path, old, new):
-    lines = path.read_text().splitlines()
-    lines[0] = lines[0].replace(old, new)
-    path.write_text("\n".join(lines) + "\n")
-
-
-def add_row(path):
-    lines = path.read_text().splitlines()
-    path.write_text("\n".join(lines + [lines[-1]]) + "\n")
 
 
 GARBLED = {
