@@ -1,7 +1,7 @@
 * Switched-bypass noise filter
 .subckt noise_filter VDDA VSS in out rail byp
 
-* R_f, 50 MOhm at tt in 16 segments of 3.125 MOhm, each three drawn bars of 141.3 um
+* R_f, 50 MOhm at tt in 16 segments of 3.125 MOhm, drawn as 56 bars of 121.115 um, 14 a quarter
 * The model's current-crowding term leaves 0.271 um of effective width at w = 0.35 um,
 * so 6.78 mm in all. Each segment puts its poly-to-substrate capacitance at its ends,
 * 0.21 pF over the whole resistor at tt. The substrate terminal is rail: grounded
@@ -63,7 +63,7 @@ xn2 g1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 p
 xp3 ga g1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xn3 ga g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Trailing delay, 4 MOhm (four bars of 135.6 um) into a 0.8 pF PMOS capacitor, 1.5 to 1.8 us
+* Trailing delay, 4 MOhm (six bars of 90.4 um) into a 0.8 pF PMOS capacitor, 1.5 to 1.8 us
 xrd ga dly VSS sky130_fd_pr__res_xhigh_po_0p35 l=542.4
 xcd VDDA dly VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * Long first stage keeps the crowbar current of the slow ramp off VDDA

@@ -86,6 +86,11 @@ xhcd hd vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.81 as=1.81 pd=13.08 
 xhoff hd enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhi1 hdb hd VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhi2 hdb hd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Weak pull-up on hdb, about 1.4 uA at tt while hd is high: in a fast dip every current
+* here starves with the core, hd sinks only to about 0.3 V, where xhi1 no longer
+* conducts, and hdb must still rise. It costs nothing in power-down, where hd is low.
+xhw1 hdb VSS hw VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhw2 hw VSS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * core_ok = nor(kr, enb, hdb)
 xok1 ok1 kr VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -18,6 +18,11 @@ proc label_at {text layer x y {port ""}} {
 proc place {device name params x y {flip ""}} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
+    return [flip_and_move $name $x $y $flip]
+}
+
+# Flip a placed instance, then move its box's lower-left corner to x, y; return its box
+proc flip_and_move {name x y flip} {
     select cell $name
     if {$flip eq "upsidedown"} { upsidedown }
     if {$flip eq "sideways"} { sideways }
@@ -43,14 +48,7 @@ proc place_cell {cell name x y {flip ""}} {
     box values [um $x] [um $y] [um $x] [um $y]
     getcell $cell
     identify $name
-    select cell $name
-    if {$flip eq "sideways"} { sideways }
-    select cell $name
-    move to [um $x] [um $y]
-    select cell $name
-    set b [box values]
-    select clear
-    return $b
+    return [flip_and_move $name $x $y $flip]
 }
 
 # Vias with their metal pads

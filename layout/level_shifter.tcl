@@ -45,8 +45,9 @@ proc level_shifter {} {
     }
 
     # Wiring, with jumpers right of the devices
+    # Jumpers take the first free place from the left, between the devices where it is free
     set spine {}
-    for {set i 0} {$i < 12} {incr i} { lappend spine [expr {$x + 0.6 + 0.8 * $i}] }
+    for {set xj 0.5} {$xj < $x + 10.0} {set xj [expr {$xj + 0.4}]} { lappend spine $xj }
     set jumpers {
         inb upper lower  out upper lower  outb upper lower  nopwr upper lower
         VDDI upper lower  VDDO upper lower  VSS upper lower

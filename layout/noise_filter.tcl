@@ -1,22 +1,26 @@
 # Noise filter layout
 
 # Device table (from the noise_filter netlist)
-# R_f: res_xhigh_po_0p35 bars in series, taps at the quarter points
-set ::filter_rf_len 141.3
-set ::filter_rf_bars 48
+# R_f: res_xhigh_po_0p35 bars in series, 14 a quarter, taps at the quarter points.
+# 141.3 um bars would stand 147 um tall with their heads, over the 145 um cell.
+set ::filter_rf_len 121.115
+set ::filter_rf_bars 56
 # Trailing delay resistor, res_xhigh_po_0p35 on the substrate
-set ::filter_rd_len 135.6
-set ::filter_rd_bars 4
-# C_f: MIM units, 2 by 5
+set ::filter_rd_len 90.4
+set ::filter_rd_bars 6
+# C_f: MIM units, 2 by 5, rows 1.54 um apart
+# The generator's 1.6 um would leave no room for met3 under the array within 145 um.
 set ::filter_cf_side 27.24
-# Bypass switches: name, w, d g s (l = 0.5 um, body in)
+set ::filter_cf_gap 1.14
+# Bypass switches, top down in one column: name, w, left strip, gate, right strip
+# (l = 0.5 um, body in)
 set ::filter_switches {
     xsw 6 out g1 in
-    xtap1 0.42 r4 g1 in
-    xtap2 0.42 r8 g1 in
-    xtap3 0.42 r12 g1 in
     xdum 3 out ga out
     xtrail 0.42 out g2 in
+    xtap3 0.42 r12 g1 in
+    xtap2 0.42 r8 g1 in
+    xtap1 0.42 r4 g1 in
 }
 set ::filter_switch_l 0.5
 # Trailing delay capacitor, a PMOS on VDDA: w, l
@@ -40,6 +44,7 @@ set ::filter_ndrivers {
 }
 
 set ::filter_exits [dict create]
+set ::filter_box [dict create]
 
 # R_f bar centres and pad heights of a res_xhigh_po_0p35 array
 proc bar_x {b nwell index} {
@@ -54,138 +59,304 @@ proc pad_y {b nwell l end} {
     return [expr {$oy + $l + ($nwell ? 3.69 : 3.64)}]
 }
 
-# Join bars into one series chain with met1 links, top and bottom in turn
-proc chain {b nwell l bars} {
+# Join bars into one series chain with met1 links; the first link is at the end named
+proc chain {b nwell l bars first} {
+    set other [expr {$first eq "top" ? "bottom" : "top"}]
     for {set k 0} {$k < $bars - 1} {incr k} {
-        set end [expr {$k % 2 == 0 ? "top" : "bottom"}]
+        set end [expr {$k % 2 == 0 ? $first : $other}]
         set y [pad_y $b $nwell $l $end]
         rect m1 [expr {[bar_x $b $nwell $k] - 0.125}] [expr {$y - 0.5}] \
             [expr {[bar_x $b $nwell [expr {$k + 1}]] + 0.125}] [expr {$y + 0.5}]
     }
 }
 
+# Wiring under the MIMs: met1 tracks, met2 stubs and lanes, met1 crossings
+# draw.tcl's channel router ends on met3 tracks, which the bottom plate forbids here.
+proc filter_pad {x y} {
+    return [list [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]]
+}
+
+# Vertical met2 from a via1 at (x, y1) to a via1 at (x, y2), at the first free x
+proc filter_stub {xs y1 y2 net what} {
+    foreach x $xs {
+        if {[claim $x $y1 $y2 $net $what [list [filter_pad $x $y1] [filter_pad $x $y2]]] eq ""} {
+            via1 $x $y1
+            via1 $x $y2
+            rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
+            return $x
+        }
+    }
+    error "met2 clash at x=$xs for $what"
+}
+
+# Horizontal met2 from x1 to x2 at y, with via1 at the ends named in vias
+proc filter_lane {x1 x2 y net what {vias {}}} {
+    set pieces [list [list [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]]]
+    foreach x $vias { lappend pieces [filter_pad $x $y] }
+    set clash [claim $x1 $y $y $net $what $pieces]
+    if {$clash ne ""} { error "met2 clash between $what and $clash" }
+    rect m2 {*}[lindex $pieces 0]
+    foreach x $vias { via1 $x $y }
+}
+
+proc filter_track {y x1 x2} {
+    if {$x2 - $x1 < 0.4} { set x2 [expr {$x1 + 0.4}] }
+    rect m1 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
+}
+
+# Pins reach their met1 track by a met2 stub; jumpers join one net's two tracks
+proc filter_route {tracks spine jumpers reach} {
+    dict for {channel list} $::pins {
+        foreach item $list {
+            lassign $item net x y
+            set yt [dict get $tracks $channel $net]
+            set x [filter_stub $x $y $yt $net "$net pin at $x $y"]
+            dict lappend reach [list $channel $net] $x
+        }
+    }
+    foreach {net from to} $jumpers {
+        set y1 [dict get $tracks $from $net]
+        set y2 [dict get $tracks $to $net]
+        set x [filter_stub $spine $y1 $y2 $net "$net jumper"]
+        dict lappend reach [list $from $net] $x
+        dict lappend reach [list $to $net] $x
+    }
+    dict for {key xs} $reach {
+        lassign $key channel net
+        set xs [lsort -real $xs]
+        filter_track [dict get $tracks $channel $net] [lindex $xs 0] [lindex $xs end]
+    }
+}
+
+# Exit: met2 from a track (or met2 at yt) down to the box's bottom edge, via2 and a
+# labelled met3 pad
+proc filter_exit {x yt net {via 1}} {
+    set pads [list [filter_pad $x $yt] [list [expr {$x - 0.185}] 0.0 [expr {$x + 0.185}] 0.37]]
+    set clash [claim $x 0.0 $yt $net "$net exit" $pads]
+    if {$clash ne ""} { error "met2 clash between the $net exit and $clash" }
+    if {$via} { via1 $x $yt }
+    rect m2 [expr {$x - 0.15}] 0.0 [expr {$x + 0.15}] $yt
+    rect m2 [expr {$x - 0.185}] 0.0 [expr {$x + 0.185}] 0.37
+    rect m3 [expr {$x - 0.4}] 0.0 [expr {$x + 0.4}] 0.35
+    rect via2 [expr {$x - 0.14}] 0.035 [expr {$x + 0.14}] 0.315
+    label_at $net m3 $x 0.175
+}
+
 # rail is VSS for filter_n (R_f on the grounded substrate) or VDDA for filter_p
-# (R_f in an n-well). Exported nets leave on met3 tracks at x = 60.
+# (R_f in an n-well). Every device lies under the MIMs; exits leave on the bottom edge.
 proc noise_filter {cell rail} {
-    set other [expr {$rail eq "VSS" ? "VDDA" : "VSS"}]
     set nwell [expr {$rail eq "VDDA"}]
     new_block $cell
 
-    # Channel tracks
-    # The rail track is topmost so the MIM plate's drop meets no other track.
-    set upper [list $rail $other in out r4 r8 r12 g1 ga g2 dly]
-    set middle {in out r4 r8 r12 VDDA VSS x1 g1 ga y z g2}
-    set lower {byp x1 g1 dly y z VDDA VSS}
-    set tracks [tracks [list upper 77.0 $upper middle 54.0 $middle lower 40.2 $lower]]
+    # C_f: ten MIM units, 2 by 5
+    # Under the array, 1.34 um clear of the capm, lies a 0.35 um strip for the
+    # exits' met3 pads and the top plates' met4.
+    set side $::filter_cf_side
+    set cf [place cap_mim_m3_1 xc_f [list w $side l $side nx 2 ny 5 cap_spacing $::filter_cf_gap] 0.0 0.97]
+    lassign $cf mx my mtx mty
+    set capm_bottom [expr {$my + 0.77}]
+    # Join the bottom plates in met3 (rail)
+    rect m3 $mx [expr {$capm_bottom - 0.2}] $mtx [expr {$mty - 0.57}]
 
-    # R_f: bars in series, taps at the quarter points
+    # Exits, local x on the bottom edge
+    set exit_x [dict create out 50.0 in 51.2 byp 52.4 VDDA 53.6 VSS 54.8]
+
+    # Channel tracks in the bottom band: upper above the drivers, lower below them
+    # Tracks above 13 um run over the delay capacitor too.
+    set upper {in dly VDDA VSS ga g1 g2 x1 y z}
+    set lower {byp x1 g1 dly y z VDDA VSS}
+    set tracks [dict create]
+    foreach {channel top nets} [list upper 14.4 $upper lower 5.5 $lower] {
+        set i 0
+        foreach net $nets {
+            dict set tracks $channel $net [expr {$top - 0.6 * $i}]
+            incr i
+        }
+    }
+    set reach [dict create]
+
+    # R_f: 56 bars, in at bar 0 and taps at the quarter points, all on the top heads
     set l_f $::filter_rf_len
     set n_f $::filter_rf_bars
-    set params [list l $l_f nx $n_f n_guard $nwell viagb 100]
-    set rf [place res_xhigh_po_0p35 xr_f $params 8.0 77.7]
-    chain $rf $nwell $l_f $n_f
-    set yb [pad_y $rf $nwell $l_f bottom]
-    pin upper in [bar_x $rf $nwell 0] $yb
-    pin upper r4 [bar_x $rf $nwell [expr {$n_f / 4 - 0.5}]] $yb
-    pin upper r8 [bar_x $rf $nwell [expr {$n_f / 2 - 0.5}]] $yb
-    pin upper r12 [bar_x $rf $nwell [expr {3 * $n_f / 4 - 0.5}]] $yb
-    pin upper out [bar_x $rf $nwell [expr {$n_f - 1}]] $yb
-    pin upper $rail [bar_x $rf $nwell 5.5] [expr {[lindex $rf 1] + 0.265}]
+    set rf [place res_xhigh_po_0p35 xr_f [list l $l_f nx $n_f n_guard $nwell viagb 100] 0.0 17.0]
+    chain $rf $nwell $l_f $n_f bottom
+    set yt [pad_y $rf $nwell $l_f top]
+    set rf_pin(in) [bar_x $rf $nwell 0]
+    set rf_pin(r4) [bar_x $rf $nwell [expr {$n_f / 4 - 0.5}]]
+    set rf_pin(r8) [bar_x $rf $nwell [expr {$n_f / 2 - 0.5}]]
+    set rf_pin(r12) [bar_x $rf $nwell [expr {3 * $n_f / 4 - 0.5}]]
+    set rf_pin(out) [bar_x $rf $nwell [expr {$n_f - 1}]]
+    # Guard ring to the rail, with the MIM bottom plate dropped on the way
+    set ring_y [expr {[lindex $rf 1] + 0.265}]
+    set xr [filter_stub {28.2 28.6 29.0 29.4 29.8} $ring_y [dict get $tracks upper $rail] $rail "R_f ring"]
+    dict lappend reach [list upper $rail] $xr
+    via2 $xr 16.3
 
-    # Trailing delay resistor: 4 bars of 135.6 um on the substrate
+    # Trailing delay resistor: 6 bars, ga on bar 0 and dly on bar 5, both at the bottom
     set l_d $::filter_rd_len
     set n_d $::filter_rd_bars
-    set rd [place res_xhigh_po_0p35 xr_d [list l $l_d nx $n_d viagb 100] 51.0 77.7]
-    chain $rd 0 $l_d $n_d
+    set rd [place res_xhigh_po_0p35 xr_d [list l $l_d nx $n_d viagb 100] 51.485 17.0]
+    chain $rd 0 $l_d $n_d top
     set yb [pad_y $rd 0 $l_d bottom]
     pin upper ga [bar_x $rd 0 0] $yb
     pin upper dly [bar_x $rd 0 [expr {$n_d - 1}]] $yb
-    pin upper VSS [bar_x $rd 0 [expr {$n_d / 2 - 0.5}]] [expr {[lindex $rd 1] + 0.265}]
+    pin upper VSS 55.5 [expr {[lindex $rd 1] + 0.265}]
 
-    # C_f: ten MIM units, 2 by 5, over R_f
-    # The plate joins below are drawn for 27.24 um units: redraw them if the side changes.
-    set side $::filter_cf_side
-    set cf [place cap_mim_m3_1 xc_f [list w $side l $side nx 2 ny 5] 0.3 80.6]
-    lassign $cf mx my mtx mty
-    # Join the bottom plates in met3 and drop them to the rail track
-    rect m3 $mx [expr {$my + 0.6}] $mtx [expr {$my + 143.6}]
-    rect m3 58.6 [dict get $tracks upper $rail] 59.6 [expr {$my + 1.0}]
-    # Join the two columns' top plates under the array and bring them to out
-    set xo 3.0
-    set yo [dict get $tracks upper out]
-    rect m4 [expr {$xo - 0.3}] [expr {$my - 0.8}] [expr {$mx + 44.38}] [expr {$my - 0.3}]
-    rect m4 [expr {$mx + 13.56}] [expr {$my - 0.8}] [expr {$mx + 14.08}] [expr {$my + 0.5}]
-    rect m4 [expr {$mx + 43.86}] [expr {$my - 0.8}] [expr {$mx + 44.38}] [expr {$my + 0.5}]
-    rect m4 [expr {$xo - 0.3}] $yo [expr {$xo + 0.3}] [expr {$my - 0.3}]
-    via3 $xo $yo 0.2
-    set out_x $xo
-
-    # Bypass switches in one deep n-well, body tied to in
+    # Bypass switches in one deep n-well at the top right, body tied to in
     # The n-well ring overlaps the deep n-well 0.4 um outside and 1.03 um inside.
-    set dx1 1.0
-    set dy1 55.17
-    set dx2 20.92
-    set dy2 66.67
+    # The deep n-well keeps 4.5 um from the cell's right edge, for the n-wells of the
+    # middle column; in filter_p the ring joins R_f's n-well, both on VDDA.
+    set dx1 48.7
+    set dy1 115.0
+    set dx2 54.9
+    set dy2 140.82
     rect dnwell $dx1 $dy1 $dx2 $dy2
     rect nwell [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy1 + 1.03}]
     rect nwell [expr {$dx1 - 0.4}] [expr {$dy2 - 1.03}] [expr {$dx2 + 0.4}] [expr {$dy2 + 0.4}]
     rect nwell [expr {$dx1 - 0.4}] [expr {$dy1 - 0.4}] [expr {$dx1 + 1.03}] [expr {$dy2 + 0.4}]
     rect nwell [expr {$dx2 - 1.03}] [expr {$dy1 - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy2 + 0.4}]
-    # n-tap along the ring's top side, on VDDA
-    set ty [expr {$dy2 - 0.315}]
+    # n-tap along the ring's bottom side, on VDDA
+    set ty [expr {$dy1 + 0.315}]
     rect nsd [expr {$dx1 - 0.1}] [expr {$ty - 0.3}] [expr {$dx2 + 0.1}] [expr {$ty + 0.3}]
     rect li [expr {$dx1}] [expr {$ty - 0.2}] [expr {$dx2}] [expr {$ty + 0.2}]
     rect nsc [expr {$dx1 + 0.2}] [expr {$ty - 0.085}] [expr {$dx2 - 0.2}] [expr {$ty + 0.085}]
     rect m1 [expr {$dx1 + 0.1}] [expr {$ty - 0.2}] [expr {$dx2 - 0.1}] [expr {$ty + 0.2}]
     rect mcon [expr {$dx1 + 0.3}] [expr {$ty - 0.085}] [expr {$dx2 - 0.3}] [expr {$ty + 0.085}]
-    pin upper VDDA [expr {$dx2 - 0.5}] $ty
+    pin upper VDDA 54.5 $ty
+    if {$nwell} { rect nwell [lindex $rf 2] [expr {$dy1 - 0.4}] [expr {$dx1 - 0.4}] [expr {$dy2 + 0.4}] }
 
-    set x 2.83
-    foreach {name w d g s} $::filter_switches {
-        set b [mos nfet_01v8 $name $w $::filter_switch_l 1 $x 57.0 0 [list $d $g $s in] middle upper]
-        set x [expr {[lindex $b 2] + 0.3}]
+    # Columns beside the switches: out on the left, then in and the gate lines
+    set x_out 49.9
+    set x_in 52.4
+    set x_gate [dict create g1 53.0 ga 53.5 g2 54.0]
+    set l $::filter_switch_l
+    set y [expr {$dy2 - 1.53}]
+    set out_ys {}
+    set top_in 0.0
+    foreach {name w left g right} $::filter_switches {
+        set y [expr {$y - ($w + 1.68)}]
+        set b [mos nfet_01v8 $name $w $l 1 [expr {$dx1 + 1.53}] $y 0 [list $right $g $left in] well well]
+        lassign $b bx by
+        set ox [expr {$bx + 0.265}]
+        set xl [expr {$ox + 0.57}]
+        set xrs [expr {$xl + $l + 0.29}]
+        set xg [expr {$ox + 0.715 + $l / 2.0}]
+        set ys [expr {$by + 0.885}]
+        set yg [expr {$by + 0.265 + $w + 0.78}]
+        set yr [expr {$by + 0.265 + $w + 1.26}]
+        set sw($name) [list $xl $ys]
+        # Gate to its column on met1, under in's
+        set xc [dict get $x_gate $g]
+        rect m1 [expr {$xg - 0.15}] [expr {$yg - 0.15}] [expr {$xc + 0.16}] [expr {$yg + 0.15}]
+        pin upper $g $xc $yg
+        # Ring to in on met2, from the ring's left end
+        filter_lane [expr {$ox + 0.2}] $x_in $yr in "$name ring" [list [expr {$ox + 0.2}]]
+        set top_in [expr {max($top_in, $yr)}]
+        # Right strip
+        if {$right eq "in"} {
+            rect m1 [expr {$xrs - 0.115}] [expr {$ys - 0.15}] [expr {$x_in + 0.16}] [expr {$ys + 0.15}]
+            via1 $x_in $ys
+        } else {
+            filter_lane $xl $xrs $ys $right "$name strips" [list $xl $xrs]
+        }
+        # Left strip: out to its column on met1; the taps meet R_f's lanes
+        if {$left eq "out"} {
+            rect m1 [expr {$x_out - 0.16}] [expr {$ys - 0.15}] [expr {$xl + 0.115}] [expr {$ys + 0.15}]
+            via1 $x_out $ys
+            lappend out_ys $ys
+        }
+        set y [expr {$y - 0.4}]
     }
+    dict unset ::pins well
+    set y_in [expr {[lindex $sw(xtap1) 1] - 1.0}]
+    # out and in columns
+    set out_top [tcl::mathfunc::max {*}$out_ys]
+    set out_bot [tcl::mathfunc::min {*}$out_ys]
+    foreach {x y1 y2 net} [list $x_out $out_bot $out_top out $x_in $y_in $top_in in] {
+        set clash [claim $x $y1 $y2 $net "$net column" {}]
+        if {$clash ne ""} { error "met2 clash between the $net column and $clash" }
+    }
+    rect m2 [expr {$x_out - 0.15}] $out_bot [expr {$x_out + 0.15}] $out_top
+    rect m2 [expr {$x_in - 0.15}] $y_in [expr {$x_in + 0.15}] $top_in
 
-    # Trailing delay capacitor, a PMOS on VDDA
+    # R_f's lanes over its bars to the switches; a lane further left lies lower
+    foreach {net name} {r4 xtap1 r8 xtap2 r12 xtap3} {
+        lassign $sw($name) xl ys
+        filter_lane $rf_pin($net) $xl $ys $net "$net lane" [list $xl]
+        set clash [claim $rf_pin($net) $ys $yt $net "$net riser" [list [filter_pad $rf_pin($net) $yt]]]
+        if {$clash ne ""} { error "met2 clash between the $net riser and $clash" }
+        rect m2 [expr {$rf_pin($net) - 0.15}] $ys [expr {$rf_pin($net) + 0.15}] $yt
+        via1 $rf_pin($net) $yt
+    }
+    # out: lane to the out column, and down its last bar on met1 under the lanes
+    set xd $rf_pin(out)
+    filter_lane $xd $x_out $out_top out "out lane" [list $xd]
+    set clash [claim $xd $out_top $yt out "out riser" [list [filter_pad $xd $yt]]]
+    if {$clash ne ""} { error "met2 clash between the out riser and $clash" }
+    rect m2 [expr {$xd - 0.15}] $out_top [expr {$xd + 0.15}] $yt
+    via1 $xd $yt
+    set y_low [expr {[pad_y $rf $nwell $l_f bottom] + 1.6}]
+    rect m1 [expr {$xd - 0.15}] $y_low [expr {$xd + 0.15}] $out_top
+    # then on met2 over the bottom heads, and beside the drivers to its exit
+    set y_drop 16.2
+    set xo [dict get $exit_x out]
+    filter_lane $xd $xo $y_drop out "out jog" {}
+    set clash [claim $xd $y_drop $y_low out "out drop" [list [filter_pad $xd $y_low]]]
+    if {$clash ne ""} { error "met2 clash between the out drop and $clash" }
+    rect m2 [expr {$xd - 0.15}] $y_drop [expr {$xd + 0.15}] $y_low
+    via1 $xd $y_low
+    # in: down R_f's left edge to its track, with a lane under the switches
+    pin upper in $rf_pin(in) $yt
+    filter_lane $rf_pin(in) $x_in $y_in in "in lane" {}
+
+    # Trailing delay capacitor, a PMOS on VDDA, under the tracks that pass over it
     lassign $::filter_cd w l
-    mos pfet_01v8 xcd $w $l 1 25.6 56.5 0 {VDDA dly VDDA VDDA} middle upper
+    mos pfet_01v8 xcd $w $l 1 0.3 1.0 0 {VDDA dly VDDA VDDA} upper upper
 
-    # Drivers, upside down: PMOS abutted in one n-well, then NMOS
-    set x 1.0
+    # Drivers, upside down: PMOS abutted in one n-well joined to the capacitor's, then NMOS
+    set x 14.8
+    set y_row 6.0
     foreach {name w l d g} $::filter_pdrivers {
-        set b [mos pfet_01v8 $name $w $l 1 $x 41.0 1 [list $d $g VDDA VDDA] middle lower]
+        set b [mos pfet_01v8 $name $w $l 1 $x $y_row 1 [list $d $g VDDA VDDA] upper lower]
         set x [lindex $b 2]
     }
+    rect nwell 14.2 $y_row 14.9 [expr {$y_row + 2.68}]
     set x [expr {$x + 0.5}]
     foreach {name w l d g} $::filter_ndrivers {
-        set b [mos nfet_01v8 $name $w $l 1 $x 41.0 1 [list $d $g VSS VSS] middle lower]
+        set b [mos nfet_01v8 $name $w $l 1 $x $y_row 1 [list $d $g VSS VSS] upper lower]
         set x [expr {[lindex $b 2] + 0.3}]
     }
 
-    # Wiring, with jumpers in the free strip right of the devices
+    # Wiring
     set spine {}
-    for {set x 41.0} {$x < 57.9} {set x [expr {$x + 0.8}]} { lappend spine $x }
+    for {set xj 14.9} {$xj < 49.5} {set xj [expr {$xj + 0.2}]} { lappend spine $xj }
     set jumpers {
-        in upper middle  out upper middle  r4 upper middle  r8 upper middle
-        r12 upper middle  g1 upper middle  ga upper middle  g2 upper middle
-        VDDA upper middle  VSS upper middle
-        x1 middle lower  g1 middle lower  y middle lower  z middle lower
-        VDDA middle lower  VSS middle lower  dly upper lower
+        x1 upper lower  g1 upper lower  y upper lower  z upper lower
+        dly upper lower  VDDA upper lower  VSS upper lower
     }
-    # Exits at the cell's right edge
-    set reach [dict create]
-    dict lappend reach [list upper out] $out_x
-    set exits [dict create]
-    foreach {channel net key} [list upper $rail rail middle in in middle out out lower byp byp lower $other other] {
-        dict lappend reach [list $channel $net] 60.0
-        dict set exits $key [dict get $tracks $channel $net]
+    foreach {net channel} {in upper byp lower VDDA lower VSS lower} {
+        dict lappend reach [list $channel $net] [dict get $exit_x $net]
     }
-    dict set ::filter_exits $cell $exits
-    route $tracks $spine $jumpers $reach
+    filter_route $tracks $spine $jumpers $reach
 
-    # Block labels
-    foreach {channel net} [list upper $rail lower $other middle in middle out lower byp] {
-        label_at $net m3 59.6 [dict get $tracks $channel $net]
+    # Exits on the bottom edge
+    foreach {net channel} {in upper byp lower VDDA lower VSS lower} {
+        filter_exit [dict get $exit_x $net] [dict get $tracks $channel $net] $net
     }
+    # out: its pad also takes the top plates' met4
+    filter_exit $xo $y_drop out 0
+    rect m3 [expr {$xo - 1.0}] 0.0 $xo 0.35
+    # Top plates: the tabs under each column down to a met4 strip along the edge
+    set tabs [list [expr {$mx + 13.56}] [expr {$mx + 43.86}]]
+    foreach tx $tabs { rect m4 $tx 0.0 [expr {$tx + 0.52}] $my }
+    set xv [expr {$xo - 0.6}]
+    rect m4 [lindex $tabs 0] 0.0 [expr {$xv + 0.2}] 0.35
+    rect via3 [expr {$xv - 0.16}] 0.015 [expr {$xv + 0.16}] 0.335
+
+    dict set ::filter_exits $cell $exit_x
+    load $cell
+    select top cell
+    dict set ::filter_box $cell [box values]
+    select clear
     puts "layout: $cell done"
 }
