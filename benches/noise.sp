@@ -31,9 +31,12 @@ set num_threads=1
 
 * Operating point by pseudo-transient: a plain op misses Newton on this core, and the
 * kit's res_xhigh_po then errors in gmin stepping. Each noise analysis repeats it, and
-* 10 ms is over ten times R_f C_f. On the extracted core, steps of 1 us or more let the
-* nodes between resistor bars overshoot until a bar's resistance turns negative.
-optran 0 0 0 0.5u 10m 0
+* 10 ms is over ten times R_f C_f. Its first Newton steps on the extracted core can put
+* over a kilovolt across an R_f bar, whose resistance then turns negative, and the
+* noisy resistor's sqrt(4kT/R) stops the run. Which starting steps do so is erratic:
+* 0.5 us steps failed at ff_hot, a 10 us supply ramp at tt and ss_cold; 1 us steps
+* without a ramp passed at all three corners.
+optran 0 0 0 1u 10m 0
 
 * Sink 0 and the source; spectra land in plots noise1 and noise3
 * Sinks 1 and 2 repeat sink 0's stack on the same filtered line, and each noise

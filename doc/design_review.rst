@@ -189,8 +189,9 @@ the entry says otherwise.
        1.41 V, clear of the wake bench's 1.52 V droop floor.
      - The dip bench (VDDA to 1.0 V for 10 us) and the project row dip_recovery, at most
        20 us at every corner: at least 49.95 us on the first circuit, 10.2 to 11.2 us
-       on the schematic now. On the extracted core the ss_cold case still fails
-       (core_ok stays high in the dip); the row is open in ``signoff/pending``.
+       on the schematic now. On the first extracted core the ss_cold case failed
+       (core_ok stayed high in the dip); a weak pull-up on the detector's output now
+       lets core_ok fall, and the extracted core recovers in 10.2 to 11.25 us.
    * - T4
      - high
      - VDDD up and rst_n high while VDDA ramps over 1 ms: core_ok rose near 0.9 V and
@@ -208,7 +209,8 @@ the entry says otherwise.
        1.62 V with high-resistance poly.
      - The noise came from the undegenerated nfet that fed the P cascode bias, through
        the source's thin margin. Both cascode biases are now replicas of a degenerated
-       unit over a 2.85 um resistor of 2.7 R at full current, so the allowance tracks the
+       unit over a resistor of 2.7 R at the degeneration's width, at full current, so the
+       allowance tracks the
        units' IR drop; the core's vcp diode is narrower. Every output-stack and
        cascode-bias device keeps 22.4 mV or more.
      - The dc bench prints each margin (``min_margin_mv``) and the noise bench each
@@ -222,11 +224,12 @@ the entry says otherwise.
        widths that the kit's generators do not draw.
      - Every poly resistor is at a drawable width with that width's own model, and the
        schematic writes it as its drawn bars, each shortened for its contact heads:
-       degeneration two bars of 2.85 by 32.72 um (7.74 kOhm, 190 um2), RCORE four of
-       2.85 by 9.23 um, the bias replicas two bars at 2.85 um, R_f and the trailing
-       delay 0.35 um in whole bars. The headroom detector's margin resistor is 0.35 um,
-       because it tracks no drawn resistor and would be 2.8 mm long at 2.85 um.
+       degeneration two bars of 1.41 by 15.6 um (7.74 kOhm, 44 um2, narrowed from
+       2.85 um so the core fits the tile), RCORE four of 2.85 by 9.23 um, the bias
+       replicas six bars at 1.41 um, R_f and the trailing delay 0.35 um. The headroom
+       detector's margin resistor is 0.35 um, because it tracks no drawn resistor and
+       would be 2.8 mm long at 2.85 um.
      - LVS of the drawn core (``signoff/invela_core.toml``): match. Mismatch, 30
-       samples at tt on the extracted core: sigma 0.28 to 0.38%. Noise on the
+       samples at tt on the extracted core: sigma 0.35 to 0.46%. Noise on the
        extracted core at tt, ss_cold and ff_hot: in the sign-off run the README
        names.

@@ -219,6 +219,35 @@ which takes each resistor's body from 190 to 47 um2 and its matching from about 
 0.6%, with the replicas at the same width. Row core_width stays open at 296.4 um; the
 height is 225 um.
 
+**The drawn core fits the tile (third attempt).**
+The degeneration resistors and both bias replicas moved to res_high_po_1p41 at the same
+resistance (two bars of 15.6 um each; the replicas six bars of 13.98 and 14.06 um),
+which takes each resistor's body from 190 to 44 um2; the outputs' mismatch at tt on the
+extracted core is now 0.46% at worst (sigma of 30 samples, against 1.5%). Every filter
+device lies under its own MIMs (R_f drawn as 56 bars of 121.115 um, the delay resistor
+as six bars of 90.4 um, the switches in their isolated p-well beside R_f), the array
+stacks each cascode on its unit with no channel between the rows, the start-up's
+channels run over its rows, and the level shifters sit under the core. The top level
+joins the two bands through a channel of met3 tracks and runs the core's shared nets,
+the level shifters' signals and the four logic ports on met4 lines between the
+stripes. The drawn core is 160 by 225 um, and DRC and LVS pass.
+
+**Guard rings of unequal neighbours.**
+Overlapping the guard rings of neighbouring devices of unequal height put their
+contact rows out of line (about 100 licon.2 errors), and rings of equal height left
+their top met1 0.05 um apart (met1.2). *Fix:* unequal neighbours overlap less, with a
+strip of tap between them; equal ones get a met1 bridge.
+
+**Via pads wider than their lines.**
+0.32 um via pads on 0.30 um met1 and met2 lines left same-net notches of 0.01 um (m1.2
+and its met2 and met3 kin). *Fix:* lines as wide as their pads.
+
+**No via3 in a small contact.**
+The top level's first met4 lines met their met3 tracks through 0.2 um via3 contacts.
+Magic cuts no via in a contact that small, DRC passed, and LVS found 121 nets against
+101. *Fix:* 0.4 um contacts; the met4 lines then stand 1 um apart, since 0.6 um pads on
+lines 0.8 um apart came 0.28 um close on the diagonal (m3.2, m4.2).
+
 **A second GDS write dropped res_xhigh_po's marker.**
 Writing the GDS twice in one Magic session silently dropped the URPM layer (79/20), and
 the filter resistors then extracted as res_generic_po. *Fix:* the script writes the GDS
@@ -250,6 +279,20 @@ of the trailing delay resistor carry only femtofarads, so an overshoot runs away
 noisy resistor's sqrt(4kT/R) then fails. A supply ramp in the pseudo-transient and a
 1e15 ohm node shunt did not help. *Fix:* 0.5 us steps.
 
+**Noise bench's pseudo-transient stopped on the redrawn core.**
+On the extracted core of the tile-sized layout the noise bench's 0.5 us pseudo-transient
+stopped at its start at ff_hot with "out of range for sqrt" in an R_f bar, and "timestep
+too small". The kit's res_xhigh_po takes its resistance from the voltage across the bar,
+which turns negative above about 1 kV, and with noisy resistors ngspice then fails on
+sqrt(4kT/R) instead of going on to the next Newton step; the run has no error without
+noisy resistors, so a wild first Newton step sets it off. The start is erratic: 0.5 us
+steps failed at ff_hot and passed at tt and ss_cold, and a 10 us supply ramp passed at
+ff_hot and failed at tt and ss_cold. Ramps of 1 and 100 us, gear integration, a reltol
+of 1e-4 and a gmin of 1e-9 each failed at tt or ss_cold, and a Newton op ahead of the
+pseudo-transient left one such error at ss_cold. *Fix:* 1 us steps without
+a ramp, which passed at all three corners (noise_10k 3.35, 2.83 and 4.12 pA/rtHz at tt,
+ss_cold and ff_hot) and halve the bench's time.
+
 **The extracted core gave 8% less current.**
 On the first extracted core the outputs at tt were 9.20 uA (output_typical 8.0%) while
 the schematic gave 10.10 uA. RCORE was drawn as four bars, and each bar's two contact
@@ -264,11 +307,17 @@ extracted core now both give 10.10 uA at tt.
 
 **core_ok stayed high through the dip on the extracted core at ss_cold.**
 On the extracted core at ss_cold the dip to 1.0 V for 10 us starves the core to 1.7% of
-its current, and core_ok stays high through the dip, so the bypass stays open and the
-outputs are still 1.9% off 50 us after the supply returns (dip bench, sign-off run on
-the extracted core). The schematic recovers in 11.2 us there, and the extracted core
-recovers at tt in 10.2 us. The detector's comparator and the kick's sense node are
-pulled down by currents that scale with the starved core, nanoamps in the dip, against
-the extracted wiring capacitance. *Next:* a pull-down on the detector's output whose
-strength does not scale with the core current, so core_ok falls within the dip at
-every corner. Row dip_recovery stays open until then.
+its current, and core_ok stayed high through the dip, so the bypass stayed open and the
+outputs were still 1.9% off 50 us after the supply returned (dip bench, sign-off run on
+the extracted core; t_recover_us 49.95 us, a lower bound). The schematic recovered in
+11.2 us there. Probes on the detector showed the cause: in the dip every current of the
+detector starves with the core, its output hd sinks at about 70 mV/us against 42 fF of
+extracted wiring and reaches only 0.3 V by the end of the dip, and the output inverter's
+PMOS, driven by hd itself, has too little gate drive at 1.0 V to lift hdb. The
+schematic with the extracted capacitances added to the detector's nodes failed the same
+way (ngspice run of the dip deck). *Fix:* a weak pull-up on hdb, two 0.42/4 um PMOS in
+series with their gates on VSS, whose drive is the supply itself. It draws about 1.4 uA
+at tt while the core runs and nothing in power-down. With the extracted capacitances on
+the schematic, core_ok then falls 6.6 us into the dip and the outputs recover in
+11.2 us; on the extracted core of the redrawn layout the dip bench at ss_cold gives
+11.25 us.

@@ -5,8 +5,8 @@ gives you four cascoded 10 uA outputs, three sinks and one source, whose gate li
 through a switched-bypass RC filter. A power-down pin stops it, and a SystemVerilog
 wake-up sequencer closes the filter's bypass while the core restarts and opens it once
 the lines have settled. The analog core is drawn in Magic from the kit's generators and
-every row is signed off on its extracted netlist. The drawn core is 296.4 by 225 um, so
-it does not yet fit the Tiny Tapeout 1x2 tile (160 by 225 um) it is planned for.
+every row is signed off on its extracted netlist. The drawn core fills the Tiny Tapeout
+1x2 tile, 160 by 225 um.
 
 ```
   invela_core (VDDA; VDDD for the level shifters)
@@ -110,12 +110,22 @@ Rows and parts not met or not built yet are listed, with their reasons, in
 
 `make layout` draws invela_core with `layout/invela_core.tcl`, which places the kit's
 Magic device generators block by block (one file each under `layout/`) and wires them,
-and writes `build/layout/invela_core.gds`. The two filters' ten MIM units each stand over
-their R_f (filter_p's in an n-well on VDDA), the VDDA and VSS met4 stripes run from the
-bottom edge to the top between the filters, and the ports sit on the bottom edge. The
-mirror array and the start-up lie right of filter_p, outside the tile; the two attempts
-to fit them are in `doc/failures.rst`. `make layout-png` draws the picture below with
-KLayout's Python module (`$PYTHON_EXE`).
+and writes `build/layout/invela_core.gds`. The floorplan:
+
+| Region | x, um | y, um | Contents |
+|---|---|---|---|
+| filter_n | 0 to 59.4 | 80 to 225 | ten MIM units over R_f on the grounded substrate; the switches in their isolated p-well, the drivers and the delay resistor beside R_f, all under the MIMs |
+| middle column | 60 to 100 | 80 to 225 | bmr_core at the top, the three level shifters under it, the VSS and VDDA met4 stripes from the bottom edge to the top |
+| filter_p | 100.6 to 160 | 80 to 225 | as filter_n, mirrored, with R_f in an n-well on VDDA |
+| channel | 0 to 160 | 64 to 80 | met3 tracks joining the two bands |
+| mirror_array | 0 to 94.2 | 0 to 63.7 | each cascode over its unit, the units and their degeneration resistors around one centroid with dummies at both ends, the P devices in their own n-well |
+| startup | 106 to 158.8 | 15.4 to 63.7 | kick, sense copy, headroom detector |
+| enable buffer | 106 to 122.4 | 1 to 11 | |
+
+The core's shared nets, the level shifters' signals and the four logic ports run on
+met4 lines between the stripes; the outputs leave the array on its bottom edge, and
+every port is labelled on the bottom edge. `make layout-png` draws the picture below
+with KLayout's Python module (`$PYTHON_EXE`).
 
 ![Drawn core](doc/layout.png)
 
@@ -152,8 +162,9 @@ Newton (see `doc/failures.rst`), so the benches take their operating point with
 `optran`. The dc-type benches and the wake and dip benches take it in power-down and
 release pd by transient; the dc-type benches average each figure over the last
 microseconds of a trace that runs 8 us or more past the release. The noise bench runs
-`optran` for 10 ms in 0.5 us steps with the macro on, so R_f C_f has settled; larger
-steps diverge on the extracted core.
+`optran` for 10 ms in 1 us steps with the macro on, so R_f C_f has settled; other steps
+and supply ramps stop on the extracted core at one corner or another (see
+`doc/failures.rst`).
 
 ## Documents
 
