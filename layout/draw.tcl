@@ -141,16 +141,24 @@ proc pin {channel net x y} {
     dict lappend ::pins $channel [list $net $x $y]
 }
 
-# Channel wiring: pins reach a net's met3 track by a met2 stub
-# Every met2 piece is kept, so a clash with another net stops the script.
+# Channel wiring: pins reach a net's track by a met2 stub
+# Tracks are met3, reached by via2, or met1, reached by via1, where met3 is a MIM's
+# bottom plate. Every met2 piece is kept, so a clash with another net stops the script.
 set ::pieces {}
 
-proc stub_pieces {x ypin ytrack} {
+proc track_pad {x y layer} {
+    set h [expr {$layer eq "m1" ? 0.16 : 0.185}]
+    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+proc track_via {x y layer} {
+    if {$layer eq "m1"} { via1 $x $y } else { via2 $x $y }
+}
+
+proc stub_pieces {x ypin ytrack {layer m3}} {
     set pieces {}
-    if {$ypin ne ""} {
-        lappend pieces [list [expr {$x - 0.16}] [expr {$ypin - 0.16}] [expr {$x + 0.16}] [expr {$ypin + 0.16}]]
-    }
-    lappend pieces [list [expr {$x - 0.185}] [expr {$ytrack - 0.185}] [expr {$x + 0.185}] [expr {$ytrack + 0.185}]]
+    if {$ypin ne ""} { lappend pieces [track_pad $x $ypin m1] }
+    lappend pieces [track_pad $x $ytrack $layer]
     return $pieces
 }
 
@@ -186,26 +194,26 @@ proc claim {x y1 y2 net what pads} {
 }
 
 # A pin may offer several x; the first that clashes with nothing is used
-proc stub {xs ypin ytrack net what} {
+proc stub {xs ypin ytrack net what {layer m3}} {
     set clash ""
     foreach x $xs {
-        set clash [claim $x $ypin $ytrack $net $what [stub_pieces $x $ypin $ytrack]]
+        set clash [claim $x $ypin $ytrack $net $what [stub_pieces $x $ypin $ytrack $layer]]
         if {$clash eq ""} break
     }
     if {$clash ne ""} { error "met2 clash at x=$xs between $what and $clash" }
     via1 $x $ypin
     rect m2 [expr {$x - 0.15}] [expr {min($ypin, $ytrack)}] [expr {$x + 0.15}] [expr {max($ypin, $ytrack)}]
-    via2 $x $ytrack
+    track_via $x $ytrack $layer
     return $x
 }
 
 # Jumper between two tracks of one net, at the first free x of a list
-proc jumper {candidates y1 y2 net what} {
+proc jumper {candidates y1 y2 net what {layer m3}} {
     foreach x $candidates {
-        set pads [concat [stub_pieces $x "" $y1] [stub_pieces $x "" $y2]]
+        set pads [list [track_pad $x $y1 $layer] [track_pad $x $y2 $layer]]
         if {[claim $x $y1 $y2 $net $what $pads] eq ""} {
-            via2 $x $y1
-            via2 $x $y2
+            track_via $x $y1 $layer
+            track_via $x $y2 $layer
             rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
             return $x
         }
@@ -213,10 +221,11 @@ proc jumper {candidates y1 y2 net what} {
     error "no room for the jumper of $what"
 }
 
-proc track {y x1 x2} {
-    # Keep the met3 minimum area
+proc track {y x1 x2 {layer m3}} {
+    # Keep the metal's minimum area
     if {$x2 - $x1 < 0.4} { set x2 [expr {$x1 + 0.4}] }
-    rect m3 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    set h [expr {$layer eq "m1" ? 0.16 : 0.2}]
+    rect $layer [expr {$x1 - $h}] [expr {$y - $h}] [expr {$x2 + $h}] [expr {$y + $h}]
 }
 
 # Channel tracks, top down at 0.8 um: a dict of channel, net, y
@@ -234,17 +243,17 @@ proc tracks {channels} {
 
 # Wire every pin, then the jumpers, then draw each track over its reach
 # reach may hold extra x for a track (exits, vias of its own)
-proc route {tracks spine jumpers reach} {
+proc route {tracks spine jumpers reach {layer m3}} {
     dict for {channel list} $::pins {
         foreach item $list {
             lassign $item net x y
             set yt [dict get $tracks $channel $net]
-            set x [stub $x $y $yt $net "$net pin at $x $y"]
+            set x [stub $x $y $yt $net "$net pin at $x $y" $layer]
             dict lappend reach [list $channel $net] $x
         }
     }
     foreach {net from to} $jumpers {
-        set x [jumper $spine [dict get $tracks $from $net] [dict get $tracks $to $net] $net "$net jumper"]
+        set x [jumper $spine [dict get $tracks $from $net] [dict get $tracks $to $net] $net "$net jumper" $layer]
         dict lappend reach [list $from $net] $x
         dict lappend reach [list $to $net] $x
     }
@@ -252,7 +261,7 @@ proc route {tracks spine jumpers reach} {
     dict for {key xs} $reach {
         lassign $key channel net
         set xs [lsort -real $xs]
-        track [dict get $tracks $channel $net] [lindex $xs 0] [lindex $xs end]
+        track [dict get $tracks $channel $net] [lindex $xs 0] [lindex $xs end] $layer
         dict set ::track_reach $channel $net [list [lindex $xs 0] [lindex $xs end]]
     }
 }

@@ -70,68 +70,23 @@ proc chain {b nwell l bars first} {
     }
 }
 
-# Wiring under the MIMs: met1 tracks, met2 stubs and lanes, met1 crossings
-# draw.tcl's channel router ends on met3 tracks, which the bottom plate forbids here.
-proc filter_pad {x y} {
-    return [list [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]]
-}
-
-# Vertical met2 from a via1 at (x, y1) to a via1 at (x, y2), at the first free x
-proc filter_stub {xs y1 y2 net what} {
-    foreach x $xs {
-        if {[claim $x $y1 $y2 $net $what [list [filter_pad $x $y1] [filter_pad $x $y2]]] eq ""} {
-            via1 $x $y1
-            via1 $x $y2
-            rect m2 [expr {$x - 0.15}] [expr {min($y1, $y2)}] [expr {$x + 0.15}] [expr {max($y1, $y2)}]
-            return $x
-        }
-    }
-    error "met2 clash at x=$xs for $what"
-}
+# Wiring under the MIMs: met1 tracks (draw.tcl's router with layer m1), met2 stubs
+# and lanes, met1 crossings
 
 # Horizontal met2 from x1 to x2 at y, with via1 at the ends named in vias
 proc filter_lane {x1 x2 y net what {vias {}}} {
     set pieces [list [list [expr {min($x1, $x2)}] [expr {$y - 0.15}] [expr {max($x1, $x2)}] [expr {$y + 0.15}]]]
-    foreach x $vias { lappend pieces [filter_pad $x $y] }
+    foreach x $vias { lappend pieces [track_pad $x $y m1] }
     set clash [claim $x1 $y $y $net $what $pieces]
     if {$clash ne ""} { error "met2 clash between $what and $clash" }
     rect m2 {*}[lindex $pieces 0]
     foreach x $vias { via1 $x $y }
 }
 
-proc filter_track {y x1 x2} {
-    if {$x2 - $x1 < 0.4} { set x2 [expr {$x1 + 0.4}] }
-    rect m1 [expr {$x1 - 0.16}] [expr {$y - 0.16}] [expr {$x2 + 0.16}] [expr {$y + 0.16}]
-}
-
-# Pins reach their met1 track by a met2 stub; jumpers join one net's two tracks
-proc filter_route {tracks spine jumpers reach} {
-    dict for {channel list} $::pins {
-        foreach item $list {
-            lassign $item net x y
-            set yt [dict get $tracks $channel $net]
-            set x [filter_stub $x $y $yt $net "$net pin at $x $y"]
-            dict lappend reach [list $channel $net] $x
-        }
-    }
-    foreach {net from to} $jumpers {
-        set y1 [dict get $tracks $from $net]
-        set y2 [dict get $tracks $to $net]
-        set x [filter_stub $spine $y1 $y2 $net "$net jumper"]
-        dict lappend reach [list $from $net] $x
-        dict lappend reach [list $to $net] $x
-    }
-    dict for {key xs} $reach {
-        lassign $key channel net
-        set xs [lsort -real $xs]
-        filter_track [dict get $tracks $channel $net] [lindex $xs 0] [lindex $xs end]
-    }
-}
-
 # Exit: met2 from a track (or met2 at yt) down to the box's bottom edge, via2 and a
 # labelled met3 pad
 proc filter_exit {x yt net {via 1}} {
-    set pads [list [filter_pad $x $yt] [list [expr {$x - 0.185}] 0.0 [expr {$x + 0.185}] 0.37]]
+    set pads [list [track_pad $x $yt m1] [list [expr {$x - 0.185}] 0.0 [expr {$x + 0.185}] 0.37]]
     set clash [claim $x 0.0 $yt $net "$net exit" $pads]
     if {$clash ne ""} { error "met2 clash between the $net exit and $clash" }
     if {$via} { via1 $x $yt }
@@ -188,7 +143,7 @@ proc noise_filter {cell rail} {
     set rf_pin(out) [bar_x $rf $nwell [expr {$n_f - 1}]]
     # Guard ring to the rail, with the MIM bottom plate dropped on the way
     set ring_y [expr {[lindex $rf 1] + 0.265}]
-    set xr [filter_stub {28.2 28.6 29.0 29.4 29.8} $ring_y [dict get $tracks upper $rail] $rail "R_f ring"]
+    set xr [stub {28.2 28.6 29.0 29.4 29.8} $ring_y [dict get $tracks upper $rail] $rail "R_f ring" m1]
     dict lappend reach [list upper $rail] $xr
     via2 $xr 16.3
 
@@ -283,7 +238,7 @@ proc noise_filter {cell rail} {
     foreach {net name} {r4 xtap1 r8 xtap2 r12 xtap3} {
         lassign $sw($name) xl ys
         filter_lane $rf_pin($net) $xl $ys $net "$net lane" [list $xl]
-        set clash [claim $rf_pin($net) $ys $yt $net "$net riser" [list [filter_pad $rf_pin($net) $yt]]]
+        set clash [claim $rf_pin($net) $ys $yt $net "$net riser" [list [track_pad $rf_pin($net) $yt m1]]]
         if {$clash ne ""} { error "met2 clash between the $net riser and $clash" }
         rect m2 [expr {$rf_pin($net) - 0.15}] $ys [expr {$rf_pin($net) + 0.15}] $yt
         via1 $rf_pin($net) $yt
@@ -291,7 +246,7 @@ proc noise_filter {cell rail} {
     # out: lane to the out column, and down its last bar on met1 under the lanes
     set xd $rf_pin(out)
     filter_lane $xd $x_out $out_top out "out lane" [list $xd]
-    set clash [claim $xd $out_top $yt out "out riser" [list [filter_pad $xd $yt]]]
+    set clash [claim $xd $out_top $yt out "out riser" [list [track_pad $xd $yt m1]]]
     if {$clash ne ""} { error "met2 clash between the out riser and $clash" }
     rect m2 [expr {$xd - 0.15}] $out_top [expr {$xd + 0.15}] $yt
     via1 $xd $yt
@@ -301,7 +256,7 @@ proc noise_filter {cell rail} {
     set y_drop 16.2
     set xo [dict get $exit_x out]
     filter_lane $xd $xo $y_drop out "out jog" {}
-    set clash [claim $xd $y_drop $y_low out "out drop" [list [filter_pad $xd $y_low]]]
+    set clash [claim $xd $y_drop $y_low out "out drop" [list [track_pad $xd $y_low m1]]]
     if {$clash ne ""} { error "met2 clash between the out drop and $clash" }
     rect m2 [expr {$xd - 0.15}] $y_drop [expr {$xd + 0.15}] $y_low
     via1 $xd $y_low
@@ -337,7 +292,7 @@ proc noise_filter {cell rail} {
     foreach {net channel} {in upper byp lower VDDA lower VSS lower} {
         dict lappend reach [list $channel $net] [dict get $exit_x $net]
     }
-    filter_route $tracks $spine $jumpers $reach
+    route $tracks $spine $jumpers $reach m1
 
     # Exits on the bottom edge
     foreach {net channel} {in upper byp lower VDDA lower VSS lower} {
