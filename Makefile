@@ -45,9 +45,10 @@ signoff: cosim layout
 	echo "== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# Run each block's shortest benches at the crossings, outside CI
+# Run each block's shortest benches at the crossings on the schematic, outside CI
+# (without --schematic the extracted core, several times longer)
 crossings: cosim layout
-	$(PYTHON) scripts/crossings.py doc/crossings_results.rst
+	$(PYTHON) scripts/crossings.py --schematic doc/crossings_results.rst
 
 # Run the logic bench
 seq_bench:
