@@ -3,12 +3,16 @@
 import re
 
 LINE = re.compile(r"^(?P<bench>\S+) (?P<where>[^:]+): (?P<figures>.*)$")
+NAME = re.compile(r"\w+")
 
 
 def parse_figures(text, bench, strict=True):
     """Map each run's label ('tt', 'tt temp=27 vdd=1.8') to its printed figures.
 
-    A figure that is not a number fails when strict, and is kept as text otherwise.
+    An item that is not name=number fails when strict. Otherwise a number of another
+    form is kept as text, and an item that is no name=value at all, such as the
+    ngspice error that a failed run prints in place of its figures, is dropped; a run
+    left with no figures is left out.
     """
     runs = {}
     for line in text.splitlines():
@@ -23,6 +27,8 @@ def parse_figures(text, bench, strict=True):
             except ValueError:
                 if strict:
                     raise ValueError(f"unparsed figure in: {line}")
-                figures[name] = value
-        runs[match["where"]] = figures
+                if NAME.fullmatch(name):
+                    figures[name] = value
+        if figures:
+            runs[match["where"]] = figures
     return runs
