@@ -6,8 +6,9 @@ transistors with low-resistance poly, each with the logic supply at the other en
 its range. The specification's ranges also allow the opposite pairings, which move the
 output current, the headroom and the noise in other directions. Each block's shortest
 benches are therefore run once, outside CI, at sixteen crossing corners. You run them
-with ``make crossings``, which calls ``scripts/crossings.py`` and writes the generated
-table in ``doc/crossings_results.rst``.
+with ``make crossings``, which calls ``scripts/crossings.py`` on the schematic and
+writes the generated table in ``doc/crossings_results.rst``; the script without
+``--schematic`` simulates the extracted core instead, several times longer.
 
 Corners
 -------
@@ -65,9 +66,13 @@ crossings.
 Results
 -------
 
-The figures come from one ``make crossings`` run of commit 651af2f on the schematic
-(128 runs, every one gave its figures). The table gives each row's worst figure over
-the sixteen corners and the row's own temperature and supply points.
+The figures come from one ``make crossings`` run of commit 6c8ca42 on the schematic (128
+runs). 119 gave their figures; the noise
+bench gave none at nine corners, where its pseudo-transient stops at its start (see
+the design failures): ss_cold_lowres_lo and _hi, ss_hot_lowres_lo, ff_hot_highres_lo,
+ff_cold_lo and _hi, sf_cold_lo, sf_hot_lo and fs_cold_lo. The noise rows below are
+therefore the worst of seven corners. The table gives each row's worst figure over the
+corners and the row's own temperature and supply points.
 
 .. list-table::
    :header-rows: 1
@@ -78,67 +83,69 @@ the sixteen corners and the row's own temperature and supply points.
      - Limit
      - Outcome
    * - noise_10k
-     - 4.18 pA/rtHz
-     - ss_hot_lowres_lo
+     - 4.21 pA/rtHz
+     - ss_hot_lowres_hi
      - at most 5
-     - met
+     - met at the seven corners measured; nine not measured
    * - output_compliance
-     - 0.158%
-     - ff_cold_lo
+     - 0.157%
+     - ff_cold_lo, 105 C, 1.98 V
      - at most 1%
      - met
    * - vds minus vdsat, every stack and bias device
-     - 22.4 mV
-     - ss_cold_lowres, -40 C, 1.62 V (source unit)
+     - 22.1 mV
+     - ss, low-resistance poly, -40 C, 1.62 V (source unit)
      - at least 20 mV (project)
      - met
    * - constant_gm
-     - 1.87%
-     - ss_hot_lowres_lo
+     - 1.93%
+     - ff_hot_highres_hi, -40 C, 1.98 V
      - at most 10%
      - met
    * - supply_change
-     - 0.31%
-     - sf_cold_hi
+     - 0.28%
+     - sf_cold_lo
      - at most 2%
      - met
    * - pd_current
-     - 15.6 nA
+     - 15.5 nA
      - fs_hot_hi
      - at most 200 nA
      - met
    * - wakeup
-     - 16.01 us
+     - 12.51 us
      - sf_cold_lo
      - at most 20 us
      - met
    * - dip_recovery
-     - 11.22 us
-     - fs_cold_lo
+     - 11.68 us
+     - sf_cold_hi
      - at most 20 us (project)
      - met
    * - noise_1k (stretch)
-     - 22.4 pA/rtHz
+     - 22.6 pA/rtHz
      - ss_hot_lowres_hi
      - at most 12
-     - missed at every crossing, as at the locked corners
+     - missed at every corner measured, as at the locked corners
    * - wakeup_fast (stretch)
-     - 16.01 us
+     - 12.51 us
      - sf_cold_lo
      - at most 10 us
      - missed at every crossing (10.22 us at the fast ones)
    * - output_typical
-     - 40.7%
+     - 41.1%
      - ss_hot_lowres_hi
      - at most 5%, specified at tt only
      - not applicable: the output follows 1/(mu R^2) without trim, 14 uA there
 
-The first run of the same benches, before the wake and dip benches took their operating
-point by pseudo-transient, did not measure wakeup and dip_recovery at ss_cold_lowres_hi,
-ff_cold_hi, sf_cold_hi and fs_cold_hi: ngspice stopped on the res_xhigh_po model's sqrt
-error during gmin stepping. That is mended in the benches (see the design failures), and
-the run above measures every corner. The earlier runs that found finding T3 (the source
-at 7.0 pA/rtHz at ss_cold_lowres_lo, the source cascode 0.8 mV into triode at
-ff_hot_highres_lo) are in the design review.
+The run of commit 651af2f, before the core was drawn and the degeneration resistors
+narrowed, gave all 128 runs with 0.5 us steps in the noise bench (noise_10k 4.18 pA/rtHz
+worst). The first run of the same benches, before the wake and dip benches took their
+operating point by pseudo-transient, did not measure wakeup and dip_recovery at
+ss_cold_lowres_hi, ff_cold_hi, sf_cold_hi and fs_cold_hi: ngspice stopped on the
+res_xhigh_po model's sqrt error during gmin stepping. That is mended in the benches (see
+the design failures). The earlier runs that found finding T3 (the source at 7.0 pA/rtHz
+at ss_cold_lowres_lo, the source cascode 0.8 mV into triode at ff_hot_highres_lo) are in
+the design review.
 
 .. include:: crossings_results.rst

@@ -293,6 +293,18 @@ pseudo-transient left one such error at ss_cold. *Fix:* 1 us steps without
 a ramp, which passed at all three corners (noise_10k 3.35, 2.83 and 4.12 pA/rtHz at tt,
 ss_cold and ff_hot) and halve the bench's time.
 
+**Noise bench stopped at most crossings.**
+The same start stopped the noise bench at 9 of the 16 crossing corners on the schematic
+(``make crossings`` of the redrawn design), in an R_f bar or the trailing delay
+resistor, with the same out-of-range value under every option tried (pivot thresholds,
+a node shunt, gear) and failing as well with 0.5 to 3 us steps, supply ramps, and gmin
+or source stepping ahead of it. With the KLU solver every case starts cleanly, but
+ngspice runs no noise analysis with KLU; the start therefore seems to lie in the Sparse
+solver's first solves rather than in the circuit. *Next:* an operating point that the noise analysis can take over
+from a transient, or a bench that keeps the noise analysis off the first solve. Until
+then the noise rows are measured at the three locked corners only, and the crossings
+list the misses.
+
 **The extracted core gave 8% less current.**
 On the first extracted core the outputs at tt were 9.20 uA (output_typical 8.0%) while
 the schematic gave 10.10 uA. RCORE was drawn as four bars, and each bar's two contact

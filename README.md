@@ -57,8 +57,8 @@ headroom: it passes as VDDA rises through 1.50 to 1.53 V and drops out below 1.3
 
 The figures below come from the extracted layout of invela_core (Magic extraction with
 capacitance, kit models) in `signoff run signoff/invela.toml` and `signoff run
-signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit a7f0f25 with
-an empty HOME (later commits change only time allowances and documents). Each is the
+signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit d1fdbfd with
+an empty HOME. Each is the
 worst of the three corners tt, ss_cold and ff_hot unless the row says otherwise. The
 bypass rows come from the filter bench, which simulates the noise_filter schematic
 alone, and the logic rows from the RTL and the routed sequencer.
@@ -68,27 +68,27 @@ alone, and the logic rows from the RTL and the routed sequencer.
 | noise_10k | output spot noise at 10 kHz, worst output | 4.12 pA/rtHz | ff_hot | at most 5 | met |
 | core_noise_10k | the same, drawn core alone | 4.12 pA/rtHz | ff_hot | at most 5 | met |
 | noise_1k (stretch) | output spot noise at 1 kHz | 21.6 pA/rtHz | ff_hot | at most 12 | unmet, pending |
-| wakeup | release until every output stays within 1% | 16.05 us | ss_cold | at most 20 us | met |
-| wakeup_fast (stretch) | the same | 16.05 us | ss_cold | at most 10 us | unmet, pending |
+| wakeup | release until every output stays within 1% | 16.01 us | ss_cold | at most 20 us | met |
+| wakeup_fast (stretch) | the same | 16.01 us | ss_cold | at most 10 us | unmet, pending |
 | constant_gm | gm times R, deviation from typical | 2.03% | ss_cold, -40 C, 1.98 V | at most 10% | met |
 | supply_change | output change from 1.62 to 1.98 V | 0.26% | ss_cold | at most 2% | met |
-| mismatch_sink0, 1, 2 | sigma of deviation from the mean, 30 samples | 0.331, 0.278, 0.323% | tt | at most 1.5% | met |
-| mismatch_source | the same, source | 0.379% | tt | at most 1.5% | met |
-| pd_current | VDDA current in power-down, pd from VDDD | 11.0 nA | ff_hot | at most 200 nA | met |
-| supply_current | VDDA current, outputs on | 81.0 uA | tt | at most 130 uA | met |
+| mismatch_sink0, 1, 2 | sigma of deviation from the mean, 30 samples | 0.360, 0.371, 0.345% | tt | at most 1.5% | met |
+| mismatch_source | the same, source | 0.463% | tt | at most 1.5% | met |
+| pd_current | VDDA current in power-down, pd from VDDD | 10.9 nA | ff_hot | at most 200 nA | met |
+| supply_current | VDDA current, outputs on | 82.4 uA | tt | at most 130 uA | met |
 | output_typical | largest deviation from 10 uA | 1.00% | tt | at most 5% | met |
-| output_compliance | change at the compliance edge | 0.157% | ff_hot, 105 C, 1.98 V | at most 1% | met |
-| core_stability | core settling after a 0.1 V step | 0.18 us | ss_cold | at most 2 us | met |
-| startup | output error 20 us after a 1 ms VDDA ramp at -40 C, VDDD up and rst_n high | 0.43% | ff_hot | at most 1% | met |
+| output_compliance | change at the compliance edge | 0.156% | ff_hot, 105 C, 1.98 V | at most 1% | met |
+| core_stability | core settling after a 0.1 V step | 0.12 us | ss_cold | at most 2 us | met |
+| startup | output error 20 us after a 1 ms VDDA ramp at -40 C, VDDD up and rst_n high | 0.20% | ff_hot | at most 1% | met |
 | startup_release | start-up current once the core conducts | 0.0026 nA | ff_hot | at most 10 nA | met |
-| dip_recovery (project) | recovery after VDDA dips to 1.0 V for 10 us | 49.95 us (lower bound) | ss_cold | at most 20 us | unmet, pending (10.23 us at tt) |
+| dip_recovery (project) | recovery after VDDA dips to 1.0 V for 10 us | 11.25 us | ss_cold | at most 20 us | met |
 | logic_bench | sequencer bench, with reset test | 0 errors | RTL | 0 | met |
 | flow_setup_slack, flow_hold_slack | routed sequencer | 9.05 ns, 0.143 ns | flow | at least 0 | met |
 | flow_violations | router and DRC violations | 0 | flow | 0 | met |
 | bypass_tau_n, bypass_tau_p (project) | R_on C_f of the closed bypass, schematic | 0.714 us, 0.0097 us | ss_cold, ff_hot | at most 1 us | met |
 | opening_step_n, opening_step_p (project) | line step when the bypass opens, schematic | 0.102 mV, 0.065 mV | ss_cold, tt | at most 0.3 mV | met |
-| core_width, core_height | drawn core | 296.4 um, 225 um | layout | 160 um, 225 um | width unmet, pending; height met |
-| core_area (reported) | drawn core | 66,681 um2 | layout | | reported |
+| core_width, core_height | drawn core | 160 um, 225 um | layout | 160 um, 225 um | met |
+| core_area (reported) | drawn core | 36,000 um2 | layout | | reported |
 | DRC, LVS | drawn core, KLayout and Magic rules, netgen | 0 errors, match | layout | | met |
 | model_noise | model against transistors at 10 kHz | not run | | at most 20% | pending: no model |
 
@@ -98,8 +98,8 @@ planted faults are each caught: a filter capacitor of a tenth of its size (by
 opening_step_p), a sequencer that does not restart its count (by logic_bench), a sink
 cascode gate wired to the filtered line in the schematic, and filter_p's R_f drawn
 without its n-well (both by LVS of the drawn core). The crossings are in
-`doc/crossings.rst`. The wake-up at tt on the extracted core settles in 11.22 us, with
-the bypass opening at 11.21 us after release:
+`doc/crossings.rst`. The wake-up at tt on the extracted core, from the same CI run, settles in 10.22 us,
+with the bypass opening at 10.21 us after release:
 
 ![Wake-up at tt](doc/wake_tt.png)
 
@@ -147,9 +147,9 @@ LVS and its own noise row):
     make test
 
 `.ci/run` installs what the tests need and calls `make test`. On 8 cores a clean-clone
-run with an empty HOME took 2330 s, about 39 minutes (commit a7f0f25): 133 s of unit
-tests, then both configurations at once, where the noise bench (about 17 minutes a
-corner on the extracted core) and the extracted start-up ramp set the time.
+run with an empty HOME took 2399 s, about 40 minutes (commit d1fdbfd): 147 s of unit
+tests, then both configurations at once, where the extracted start-up ramps (about 25
+minutes a corner with every core busy) set the time.
 
 Run the shortest benches at the sixteen crossing corners, outside CI (about 20 minutes
 on 8 cores on the schematic); the results are in `doc/crossings.rst`:
@@ -171,5 +171,5 @@ and supply ramps stop on the extracted core at one corner or another (see
 - `doc/design_review.rst`: the review findings and the test or run covering each.
 - `doc/failures.rst`: each design failure met on the way, with its cause and fix.
 - `doc/crossings.rst`: the crossing runs, with the generated `doc/crossings_results.rst`.
-- `doc/wake_tt.png`: the wake-up at tt on the schematic; `make run` draws it again.
+- `doc/wake_tt.png`: the wake-up at tt on the extracted core; `make run` draws it again.
 - `doc/layout.png`: the drawn core; `make layout-png` draws it again.
