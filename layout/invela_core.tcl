@@ -110,13 +110,14 @@ for {set x 70.4} {$x < 89.9} {set x [expr {$x + 1.0}]} { lappend slots $x }
 proc slot {net} {
     global slots slot_of
     if {![info exists slot_of($net)]} {
+        if {[array size slot_of] >= [llength $slots]} { error "no met4 line left for $net" }
         set slot_of($net) [lindex $slots [array size slot_of]]
     }
     return $slot_of($net)
 }
 
 # Channel points: net -> list of {x kind edge}; kind top (met2 down from a filter),
-# bottom (met2 up from a bottom block) or m4 (a via3 onto a met4 line)
+# bottom (met2 up from a bottom block), m4 (a via3 onto a met4 line) or stripe
 set points [dict create]
 proc point {net x kind {edge 0}} {
     global points

@@ -6,6 +6,8 @@ set ::array_order {s0 nr s1 pf s2 bp}
 set ::array_r_len 15.6
 set ::array_bnr_len 13.98
 set ::array_bpr_len 14.06
+# Overlap of neighbouring devices, so that they share a ring side
+set ::array_ov 0.53
 
 # Nets of each N stack: cascode drain, shared node, unit gate, unit source
 # bp stands the cascode-bias diode over the P feed's copy; they share no node.
@@ -173,6 +175,25 @@ proc array_gate_bar {dev} {
 }
 
 # Gate to its ring, for dummies: every strip and contact on the body's net
+# A P row between two one-finger dummies on VDDA, rings joined by a bar; table rows are
+# name, fingers, gate, strips. Returns the dummies and the devices between them.
+proc array_p_row {l x y flip table dummy} {
+    set ov $::array_ov
+    set d1 [array_mos pfet_01v8 ${dummy}1 7.5 $l 1 $x $y $flip {VDDA VDDA} VDDA VDDA]
+    array_tie $d1
+    set x [expr {$x + $l + 1.96 - $ov}]
+    set devices {}
+    foreach {name nf gate strips} $table {
+        set d [array_mos pfet_01v8 $name 7.5 $l $nf $x $y $flip $strips $gate VDDA]
+        lappend devices $d
+        set x [expr {[lindex [dict get $d box] 2] - $ov}]
+    }
+    set d2 [array_mos pfet_01v8 ${dummy}2 7.5 $l 1 $x $y $flip {VDDA VDDA} VDDA VDDA]
+    array_tie $d2
+    array_ring_bar $d1 $d2
+    return [list $d1 $devices $d2]
+}
+
 proc array_tie {dev} {
     set nf [llength [dict get $dev pads]]
     for {set k 0} {$k <= $nf} {incr k} { array_strip_gate $dev $k [expr {$k < $nf ? 1 : -1}] }
@@ -303,7 +324,7 @@ proc mirror_array {} {
     array_reset
     # Box width of a two-finger half; neighbours overlap so that they share a ring side
     set half_w 6.25
-    set ov 0.53
+    set ov $::array_ov
     set order [concat $::array_order [lreverse $::array_order]]
 
     # Place the N cascodes upside down (gates and ring metal at the bottom), the N units
@@ -471,25 +492,13 @@ proc mirror_array {} {
     set yp [expr {$ybank + 21.42 + 1.53}]
     # The rows' ring contacts do not line up, so the P rings stay apart
     set ypu [expr {$yp + 9.34 + 0.27}]
-    set x 3.27
-    set pcas {}
-    set dpc1 [array_mos pfet_01v8 xdpc1 7.5 1 1 $x $yp 1 {VDDA VDDA} VDDA VDDA]
-    array_tie $dpc1
-    set x [expr {$x + 2.96 - $ov}]
-    foreach {name nf strips} {
-        xprc_a 4 {prd vgp_ref prd vgp_ref prd}
-        xsrc_a 4 {srd isrc srd isrc srd}
-        xbpd 8 {bpr vcpa bpr vcpa bpr vcpa bpr vcpa bpr}
-        xsrc_b 4 {srd isrc srd isrc srd}
-        xprc_b 4 {prd vgp_ref prd vgp_ref prd}
-    } {
-        set d [array_mos pfet_01v8 $name 7.5 1 $nf $x $yp 1 $strips vcpa VDDA]
-        lappend pcas $d
-        set x [expr {[lindex [dict get $d box] 2] - $ov}]
-    }
-    set dpc2 [array_mos pfet_01v8 xdpc2 7.5 1 1 $x $yp 1 {VDDA VDDA} VDDA VDDA]
-    array_tie $dpc2
-    array_ring_bar $dpc1 $dpc2
+    lassign [array_p_row 1 3.27 $yp 1 {
+        xprc_a 4 vcpa {prd vgp_ref prd vgp_ref prd}
+        xsrc_a 4 vcpa {srd isrc srd isrc srd}
+        xbpd 8 vcpa {bpr vcpa bpr vcpa bpr vcpa bpr vcpa bpr}
+        xsrc_b 4 vcpa {srd isrc srd isrc srd}
+        xprc_b 4 vcpa {prd vgp_ref prd vgp_ref prd}
+    } xdpc] dpc1 pcas dpc2
     # Close the n-well between the P rows
     rect nwell [lindex [dict get $dpc1 box] 0] [expr {$yp + 9.3}] [lindex [dict get $dpc2 box] 2] [expr {$ypu + 0.04}]
     set bpd [lindex $pcas 2]
@@ -497,24 +506,12 @@ proc mirror_array {} {
     set pc0 [lindex $pcas 0]
     array_rect m1 vcpa [lindex [dict get $pc0 pads] 0 0] [dict get $pc0 g1] [lindex [dict get [lindex $pcas end] pads] end 1] [dict get $pc0 g2]
 
-    set x 0.0
-    set punit {}
-    set dpu1 [array_mos pfet_01v8 xdpu1 7.5 2 1 $x $ypu 0 {VDDA VDDA} VDDA VDDA]
-    array_tie $dpu1
-    set x [expr {$x + 3.96 - $ov}]
-    foreach {name gate strips} {
-        xpru_a vgp_ref {prs prd prs prd prs}
-        xsru_a vgp {srs srd srs srd srs}
-        xsru_b vgp {srs srd srs srd srs}
-        xpru_b vgp_ref {prs prd prs prd prs}
-    } {
-        set d [array_mos pfet_01v8 $name 7.5 2 4 $x $ypu 0 $strips $gate VDDA]
-        lappend punit $d
-        set x [expr {[lindex [dict get $d box] 2] - $ov}]
-    }
-    set dpu2 [array_mos pfet_01v8 xdpu2 7.5 2 1 $x $ypu 0 {VDDA VDDA} VDDA VDDA]
-    array_tie $dpu2
-    array_ring_bar $dpu1 $dpu2
+    lassign [array_p_row 2 0.0 $ypu 0 {
+        xpru_a 4 vgp_ref {prs prd prs prd prs}
+        xsru_a 4 vgp {srs srd srs srd srs}
+        xsru_b 4 vgp {srs srd srs srd srs}
+        xpru_b 4 vgp_ref {prs prd prs prd prs}
+    } xdpu] dpu1 punit dpu2
     set pu0 [lindex $punit 0]
     foreach d $punit { array_gate_bar $d }
 
