@@ -57,9 +57,9 @@ headroom: it passes as VDDA rises through 1.50 to 1.53 V and drops out below 1.3
 
 The figures below come from the extracted layout of invela_core (Magic extraction with
 capacitance, kit models) in `signoff run signoff/invela.toml` and `signoff run
-signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit f254b71 with
-an empty HOME (an earlier run of commit d1fdbfd gave the same figures; the commit after
-f254b71 changes only this page). Each is the
+signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit d6af49d with
+an empty HOME (earlier runs of commits d1fdbfd and f254b71 gave the same figures; the
+commit after d6af49d changes only this page). Each is the
 worst of the three corners tt, ss_cold and ff_hot unless the row says otherwise. The
 bypass rows come from the filter bench, which simulates the noise_filter schematic
 alone, and the logic rows from the RTL and the routed sequencer.
@@ -148,7 +148,7 @@ LVS and its own noise row):
     make test
 
 `.ci/run` installs what the tests need and calls `make test`. On 8 cores a clean-clone
-run with an empty HOME took 2231 s, about 37 minutes (commit f254b71): 140 s of unit
+run with an empty HOME took 2318 s, about 39 minutes (commit d6af49d): 149 s of unit
 tests, then both configurations at once, where the extracted start-up ramps (about 25
 minutes a corner with every core busy) set the time.
 
