@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/wake_sequencer.vvp
 
-.PHONY: all cosim seq_bench run test signoff clean crossings layout layout-png
+.PHONY: all cosim seq_bench run test signoff clean crossings layout layout-png model model-mc datasheet
 
 all: cosim
 
@@ -31,8 +31,8 @@ test: all layout
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
-# The configurations run at once, each line tagged with its name: each runs the noise
-# bench on the extracted core at every corner, which sets the time.
+# The configurations run at once, each line tagged with its name; the extracted
+# start-up ramps set the time.
 signoff: cosim layout
 	@status=0; pids=""; \
 	for config in signoff/*.toml; do \
@@ -49,6 +49,30 @@ signoff: cosim layout
 # (without --schematic the extracted core, several times longer)
 crossings: cosim layout
 	$(PYTHON) scripts/crossings.py --schematic doc/crossings_results.rst
+
+# Run the model bench at the three corners, outside CI (about a minute a corner)
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_DIRS := $(foreach c,$(MODEL_CORNERS),build/model/$(c)/spec/model/$(c))
+
+model: cosim layout
+	for c in $(MODEL_CORNERS); do \
+	  signoff sim signoff/invela.toml model --corner $$c --out build/model/$$c -j 1 || exit 1; \
+	done
+
+# Long Monte Carlo spread of the outputs from the model, and the filter sizes that the
+# 1 kHz stretch limit needs, outside CI
+model-mc: model
+	$(PYTHON) -m model.mc doc/model_mc_results.rst $(MODEL_DIRS)
+	$(PYTHON) -m model.stretch doc/model_stretch_results.rst $(MODEL_DIRS)
+
+# Datasheet table and noise plot from a finished signoff run (make test or .ci/run)
+RUN ?= build/signoff/invela/spec
+CORE_RUN ?= build/signoff/invela_core/spec
+RUN_NAME ?= the signoff run in $(RUN)
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py doc/datasheet_table.rst $(RUN) $(CORE_RUN) --run "$(RUN_NAME)"
+	$(PYTHON) scripts/plot_noise.py doc/noise.png $(foreach c,$(MODEL_CORNERS),$(RUN)/model/$(c)) \
+	  --title "Output noise, extracted macro (solid) and model (dashed)"
 
 # Run the logic bench
 seq_bench:

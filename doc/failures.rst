@@ -300,10 +300,15 @@ resistor, with the same out-of-range value under every option tried (pivot thres
 a node shunt, gear) and failing as well with 0.5 to 3 us steps, supply ramps, and gmin
 or source stepping ahead of it. With the KLU solver every case starts cleanly, but
 ngspice runs no noise analysis with KLU; the start therefore seems to lie in the Sparse
-solver's first solves rather than in the circuit. *Next:* an operating point that the noise analysis can take over
-from a transient, or a bench that keeps the noise analysis off the first solve. Until
-then the noise rows are measured at the three locked corners only, and the crossings
-list the misses.
+solver's first solves rather than in the circuit. *Fix:* the noise bench became a
+command bench (``scripts/noise_bench.py``) that takes the operating point in two
+ngspice runs. The first holds the bypass closed, where the lines settle within a 20 us
+pseudo-transient; no DC current flows in R_f, so every node but the bypass drivers'
+keeps its value when the bypass opens. The second opens the bypass and starts Newton
+from all of those nodes (``.nodeset``), which converges at once, and runs ``.noise``
+at all four outputs. On the extracted core it gives the figures of the old bench
+(noise_10k 3.348, 2.827 and 4.119 pA/rtHz at tt, ss_cold and ff_hot) in seconds
+instead of about ten minutes a corner.
 
 **The extracted core gave 8% less current.**
 On the first extracted core the outputs at tt were 9.20 uA (output_typical 8.0%) while
@@ -333,3 +338,26 @@ at tt while the core runs and nothing in power-down. With the extracted capacita
 the schematic, core_ok then falls 6.6 us into the dip and the outputs recover in
 11.2 us; on the extracted core of the redrawn layout the dip bench at ss_cold gives
 11.25 us.
+
+Model
+-----
+
+**A plain op found the core switched off under mismatch.**
+The model's block runs first took a plain ``op``; with the kit's mismatch on, 3 of the
+30 fixed seeds at tt landed on the self-biased core's zero-current state (outputs near
+0.2 uA or below). *Fix:* the model runs the start-up transient first, from power-down
+with the enable released, and every block run starts Newton from its end nodes
+(``.nodeset``); each run also fails if an output carries under 1 uA.
+
+**A short pseudo-transient op was not settled.**
+``optran`` over 20 us with the core on gave outputs 3.8% high at tt (10.48 against
+10.10 uA) and 9.7% high with the lines held: the pseudo-transient hands over its end
+state as the operating point, without a Newton pass. *Fix:* the Newton start from the
+start-up run's nodes above, which gives 10.10 uA as the plain op does where it works.
+
+**A dc sweep of temperature misread the kit.**
+``dc temp 17 37 10`` gave 9.87, 10.10 and 10.15 uA on sink 0 and a source current that
+fell above 27 C, while separate runs at 17, 27 and 37 C gave 9.87, 10.10 and 10.33 uA.
+*Fix:* the model takes its temperature slope from separate runs, each with its own
+``.temp``.
+

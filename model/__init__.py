@@ -1,0 +1,1 @@
+# Invela behavioural model
