@@ -66,13 +66,13 @@ crossings.
 Results
 -------
 
-The figures come from one ``make crossings`` run of commit 6c8ca42 on the schematic (128
-runs). 119 gave their figures; the noise
-bench gave none at nine corners, where its pseudo-transient stops at its start (see
-the design failures): ss_cold_lowres_lo and _hi, ss_hot_lowres_lo, ff_hot_highres_lo,
-ff_cold_lo and _hi, sf_cold_lo, sf_hot_lo and fs_cold_lo. The noise rows below are
-therefore the worst of seven corners. The table gives each row's worst figure over the
-corners and the row's own temperature and supply points.
+The figures come from one ``make crossings`` run of commit 0d99977 on the schematic (128
+runs), and all 128 gave their figures. The noise bench now takes its operating point in
+two runs, with the bypass closed and then open from those nodes (see the design
+failures); the run of commit 6c8ca42 before it gave no noise figures at nine corners,
+where the bench's old pseudo-transient stopped at its start. The other benches gave the
+same figures in both runs. The table gives each row's worst figure over the corners and
+the row's own temperature and supply points.
 
 .. list-table::
    :header-rows: 1
@@ -84,9 +84,9 @@ corners and the row's own temperature and supply points.
      - Outcome
    * - noise_10k
      - 4.21 pA/rtHz
-     - ss_hot_lowres_hi
+     - ss_hot_lowres_lo
      - at most 5
-     - met at the seven corners measured; nine not measured
+     - met
    * - output_compliance
      - 0.157%
      - ff_cold_lo, 105 C, 1.98 V
@@ -126,7 +126,7 @@ corners and the row's own temperature and supply points.
      - 22.6 pA/rtHz
      - ss_hot_lowres_hi
      - at most 12
-     - missed at every corner measured, as at the locked corners
+     - missed at every corner, as at the locked corners
    * - wakeup_fast (stretch)
      - 12.51 us
      - sf_cold_lo

@@ -308,7 +308,8 @@ keeps its value when the bypass opens. The second opens the bypass and starts Ne
 from all of those nodes (``.nodeset``), which converges at once, and runs ``.noise``
 at all four outputs. On the extracted core it gives the figures of the old bench
 (noise_10k 3.348, 2.827 and 4.119 pA/rtHz at tt, ss_cold and ff_hot) in seconds
-instead of about ten minutes a corner.
+instead of about ten minutes a corner, and ``make crossings`` of commit 0d99977 measured
+it at all sixteen crossing corners on the schematic.
 
 **The extracted core gave 8% less current.**
 On the first extracted core the outputs at tt were 9.20 uA (output_typical 8.0%) while

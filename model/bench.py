@@ -196,6 +196,18 @@ def predict(params, kit=False):
     return freq, result
 
 
+def shares(params, out):
+    """One output's noise density split into its stage's, the line's and R_f's."""
+    freq = np.array(params["freq"])
+    line = LINE_OF[out]
+    r_f, c_f = filter_values(params, line, kit=False)
+    gm2 = params["blocks"][f"gm_{out}_s"] ** 2
+    gain = np.abs(eq.rc_transfer(freq, r_f, c_f)) ** 2
+    return {"stage": np.array(params["stage_psd"][out]),
+            "line": gm2 * gain * np.array(params["line_psd"][line]),
+            "rf": gm2 * gain * eq.resistor_noise_psd(r_f, params["temp"])}
+
+
 def wake(params):
     blk, flt = params["blocks"], params["filter"]
     t_ok = params["t_ok"]
@@ -229,6 +241,11 @@ def evaluate(params):
     fig["macro_rms_na"] = eq.worst({o: eq.rms(freq, macro[o], RMS_LOW, RMS_HIGH) for o in OUTPUTS})[1] * 1e9
     errors = {o: eq.error_pct(eq.spot(freq, model[o], 1e4), eq.spot(freq, macro[o], 1e4)) for o in OUTPUTS}
     worst_output, fig["noise_err_pct"] = eq.worst(errors)
+
+    # Shares of the noisiest output's 10 kHz power: its stage, the line, R_f
+    noisiest = eq.worst({o: eq.spot(freq, model[o], 1e4) for o in OUTPUTS})[0]
+    for share, psd in shares(params, noisiest).items():
+        fig[f"share_{share}_pct"] = eq.spot(freq, psd, 1e4) ** 2 / eq.spot(freq, model[noisiest], 1e4) ** 2 * 100
 
     # Filter, simulated and with the kit's coefficient
     for line in ("n", "p"):

@@ -1,8 +1,5 @@
 # Model simulation results: missing or garbled ones fail
 
-import json
-import math
-import os
 import shutil
 
 import numpy as np
@@ -153,3 +150,14 @@ def test_sequencer_count_is_read(tmp_path):
     assert bench.sequencer_count() >= 1
     with pytest.raises(sim.SimError):
         bench.sequencer_count(write(tmp_path / "x.sv", "module x; endmodule\n"))
+
+
+def test_shares_add_up_to_the_output():
+    params = synthetic_params()
+    figures, _, _ = bench.evaluate(params)
+    total = figures["share_stage_pct"] + figures["share_line_pct"] + figures["share_rf_pct"]
+    print(f"model_sim: shares add up to {total:.6f} %")
+    assert total == pytest.approx(100, rel=1e-9)
+    parts = bench.shares(params, "source")
+    _, model = bench.predict(params)
+    assert sum(parts.values()) == pytest.approx(model["source"], rel=1e-12)
