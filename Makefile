@@ -97,5 +97,20 @@ PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout/invela_core.gds doc/layout.png
 
+# Draw the datasheet's plots: the curves bench on the extracted core at each corner
+# (make -j3 runs the corners at once), then the mismatch and wake-up plots of the
+# signoff run in RUN
+CURVE_CORNERS := tt ss_cold ff_hot
+CURVE_RUNS := $(CURVE_CORNERS:%=datasheet-curves-%)
+
+.PHONY: datasheet-plots $(CURVE_RUNS)
+datasheet-plots: $(CURVE_RUNS)
+	$(PYTHON) scripts/plot_curves.py $(CURVE_CORNERS:%=build/datasheet/curves_%) --out-dir doc
+	$(PYTHON) scripts/plot_mismatch.py $(RUN)/mismatch doc/mismatch.png
+	$(PYTHON) scripts/plot_wake_corners.py $(RUN)/wake doc/wake_corners.png
+
+$(CURVE_RUNS): datasheet-curves-%: layout
+	signoff sim signoff/invela.toml curves --corner $* --out build/datasheet/curves_$* -j 1
+
 clean:
 	rm -rf $(COSIM_DIR) build/seq_bench

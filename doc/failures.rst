@@ -105,6 +105,16 @@ when the supply returned, which sets the 16 us wake-up there. *Fix:* none needed
 against the limit; the bench keeps the recovery after the bypass opening so the step
 is judged.
 
+**The datasheet's sweeps read low at their first points.**
+Newton misses every dc point of the extracted core, even in 1 mV steps, so each point
+of the curves bench falls back to a 20 us pseudo-transient from the one before. With
+trapezoidal integration the points came out 0.02 to 0.05% low, depending on the sweep's
+history, and a sweep's first point 0.8% low (8.530 against 8.597 uA at -40 C, tt):
+trapezoidal steps do not damp the stiff nodes within the 20 us. *Fix:* gear
+integration with 0.4 us steps; every point then agrees within 1 ppm with a 300 us
+transient from power-down (10.10041 uA at tt), and the supply change matches the
+supply bench's at all three corners.
+
 Filter
 ------
 

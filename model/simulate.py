@@ -8,7 +8,8 @@ import subprocess
 import numpy as np
 
 DECKS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "decks")
-FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*) = (?P<value>\S+)\s*$")
+FIGURE = re.compile(r"^(?P<name>[A-Za-z_]\w*)\s*=\s*(?P<value>\S+)\s*$")
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.MULTILINE)
 SEED_LINE = re.compile(r"^\.option\s+seed=\S+\s*$", re.MULTILINE)
 MISMATCH_LINE = re.compile(r"^\.param\s+MC_MM_SWITCH=\S+\s*$", re.MULTILINE)
@@ -97,12 +98,9 @@ def figures(text, names, source):
         if match and match["name"] in names:
             if match["name"] in found:
                 raise SimError(f"{source}: {match['name']} printed twice")
-            try:
-                value = float(match["value"])
-            except ValueError:
-                raise SimError(f"{source}: {match['name']} is not a number ({match['value']})") from None
-            if not np.isfinite(value):
-                raise SimError(f"{source}: {match['name']} is {value}")
+            if not NUMBER.fullmatch(match["value"]):
+                raise SimError(f"{source}: {match['name']} is not a number ({match['value']})")
+            value = float(match["value"])
             found[match["name"]] = value
     missing = [name for name in names if name not in found]
     if missing:

@@ -26,6 +26,7 @@ def test_figures_read_each_name_once():
     "line_n_v = 0.7\n",                          # one missing
     "line_n_v = 0.7\ni_sink0_a = 1e-5x\n",       # garbled number
     "line_n_v = 0.7\ni_sink0_a = nan\n",         # not finite
+    "line_n_v = 0.7\ni_sink0_a = 1_0\n",         # Python's float takes it, ngspice never prints it
     "line_n_v = 0.7\nline_n_v = 0.7\ni_sink0_a = 1e-5\n",  # printed twice
 ])
 def test_figures_fail_on_missing_or_garbled(text):
