@@ -43,9 +43,10 @@ First review
        so R_f alone gave 4 to 5 pA at 10 kHz.
      - R_f 50 MOhm nominal, C_f 15 pF; budget redone at ff_hot.
      - noise_10k row at every corner: 4.16 pA/rtHz worst (ff_hot) against 5, met.
-       The 1 kHz stretch (22.4 against 12) is unmet, as the plan expected. The bench
-       prints a sink's and the source's figure but not each device's share; that
-       comparison comes with the model, which is pending.
+       The 1 kHz stretch (22.4 against 12) is unmet, as the plan expected. The model
+       bench splits the noisiest output's 10 kHz power into its stage's own, the
+       line's and R_f's shares (share_stage_pct, share_line_pct, share_rf_pct), and
+       ``make model-mc`` gives the R_f and C_f that the 1 kHz stretch would need.
    * - R4
      - high
      - The transmission-gate bypass had a dead band at ss, -40 C in the droop, which

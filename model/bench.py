@@ -221,7 +221,8 @@ def wake(params):
     t_p = t_ok + eq.line_settle_time(flt["ron_p_ohm"] * flt["cf_p_f"], blk["drop_p_v"],
                                      blk["gm_source_s"], blk["i_source_a"], BAND)
     return {"t_ok": t_ok, "t_open": t_open, "t_line_n": t_n, "t_line_p": t_p,
-            "t_wake": eq.wake_time(t_open, [t_n, t_p])}
+            "t_wake": eq.wake_time(t_open, [t_n, t_p]),
+            "margin": eq.edge_margin(RELEASE_S, t_ok, CLOCK_DELAY_S, CLOCK_PERIOD_S)}
 
 
 def evaluate(params):
@@ -272,6 +273,7 @@ def evaluate(params):
     times = wake(params)
     fig["t_ok_us"] = times["t_ok"] * 1e6
     fig["t_open_us"] = times["t_open"] * 1e6
+    fig["edge_margin_ns"] = times["margin"] * 1e9
     fig["wake_us"] = times["t_wake"] * 1e6
     return fig, worst_output, {"model": model, "kit": kit, "macro": macro, "freq": freq}
 

@@ -162,15 +162,25 @@ def line_settle_time(tau_bypass, step_v, gm, i_out, band):
     return rc_settle_time(tau_bypass, step_v * gm / i_out, band)
 
 
+def first_edge(t_ready, clock_delay, clock_period):
+    """The first clock edge at or after t_ready."""
+    if clock_period <= 0:
+        raise ModelError("the clock needs a positive period")
+    first = clock_delay + math.ceil((t_ready - clock_delay) / clock_period) * clock_period
+    return first + clock_period if first < t_ready else first
+
+
 def opening_time(t_release, t_ok, clock_delay, clock_period, edges):
     """Bypass opening after release: the first clock edge after core_ok, then edges - 1 more."""
-    if clock_period <= 0 or edges < 1:
-        raise ModelError("the clock needs a positive period and one edge or more")
-    t_ready = t_release + t_ok
-    first = clock_delay + math.ceil((t_ready - clock_delay) / clock_period) * clock_period
-    if first < t_ready:
-        first += clock_period
+    if edges < 1:
+        raise ModelError("the count needs one clock edge or more")
+    first = first_edge(t_release + t_ok, clock_delay, clock_period)
     return first + (edges - 1) * clock_period - t_release
+
+
+def edge_margin(t_release, t_ok, clock_delay, clock_period):
+    """How long before the first clock edge core_ok rises; a small margin may cost a cycle."""
+    return first_edge(t_release + t_ok, clock_delay, clock_period) - (t_release + t_ok)
 
 
 def wake_time(t_open, t_lines):

@@ -124,6 +124,8 @@ def test_wake_up_times():
     # release 5.05 us, core_ok 0.1 us later, clock edges at 0.255 us + n us, 11 edges
     assert eq.opening_time(5.05e-6, 0.1e-6, 0.255e-6, 1e-6, 11) == pytest.approx(10.205e-6)
     assert eq.opening_time(5.05e-6, 0.21e-6, 0.255e-6, 1e-6, 11) == pytest.approx(11.205e-6)
+    # core_ok 5 ns ahead of the edge at 5.255 us
+    assert eq.edge_margin(5.05e-6, 0.2e-6, 0.255e-6, 1e-6) == pytest.approx(5e-9)
     # 1 V on a line of 0.1 mS into 10 uA is a 10-fold error: ln(1000) time constants
     assert eq.line_settle_time(1e-6, 1.0, 1e-4, 1e-5, 0.01) == pytest.approx(1e-6 * math.log(1000))
     assert eq.rc_settle_time(1e-6, 0.005, 0.01) == 0.0

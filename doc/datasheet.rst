@@ -1,0 +1,343 @@
+Invela datasheet
+================
+
+Invela is a low-noise constant-gm bias macro for SKY130. It gives you four cascoded
+10 uA outputs, three sinks and one source, from a beta-multiplier core whose gm times
+its resistor holds over process, supply and temperature. Each mirror gate line passes
+through an RC filter of about 50 MOhm of res_xhigh_po and 15 pF of MIM, which takes the
+core's and the reference diodes' noise off the outputs above a few hundred hertz. A
+switch shorts each filter while the core wakes, so the lines settle in microseconds
+instead of R_f C_f (about 0.75 ms). A SystemVerilog sequencer holds the bypass for a
+count of clock cycles once the core reports that it runs, then opens it. The analog
+core is drawn in Magic from the kit's generators and fits a Tiny Tapeout 1x2 tile,
+160 by 225 um.
+
+Every figure below names the run that made it and says whether it comes from the
+extracted layout, a schematic, or the Python model in ``model/``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDDA, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply and ground
+   * - VDDD
+     - supply
+     - 1.62 to 1.98 V
+     - sequencer and logic-side supply, either side of VDDA
+   * - pd
+     - in
+     - VDDD
+     - high: power-down, outputs off, bypass closed
+   * - clk
+     - in
+     - VDDD
+     - sequencer clock, 1 MHz
+   * - rst_n
+     - in
+     - VDDD
+     - active-low sequencer reset
+   * - isnk0, isnk1, isnk2
+     - out
+     - 0.4 V to VDDA
+     - 10 uA sinks
+   * - isrc
+     - out
+     - 0 to 1.2 V at the pad
+     - 10 uA source, through the shuttle's pad path of 500 ohm and 5 pF
+   * - ready
+     - out
+     - VDDD
+     - high once the bypass has opened
+
+The sequencer has one parameter, ``COUNT`` (9): the number of clock cycles that it
+holds the bypass after its two-flop synchroniser has seen core_ok. A fall of core_ok
+closes the bypass and restarts the count.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+   * - VDDA
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - VDDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -40 C
+     - 27 C
+     - 105 C
+   * - Sink pin voltage
+     - 0.4 V
+     -
+     - VDDA
+   * - Source pin voltage at the pad
+     - 0 V
+     -
+     - 1.2 V
+   * - Sequencer clock
+     -
+     - 1 MHz
+     -
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss transistors, high-resistance poly and
+MIM, 1.62 V, -40 C, VDDD 1.98 V) and ff_hot (ff, low-resistance poly and MIM, 1.98 V,
+105 C, VDDD 1.62 V). The crossings that the ranges also allow are in
+``doc/crossings.rst``.
+
+Electrical characteristics
+--------------------------
+
+Min and Max span the three corners and every condition a row runs at; Typ is the tt
+corner (the median where a row runs at several conditions there). The source column
+says what was simulated: *extracted* is the drawn invela_core as Magic extracts it
+(capacitance only) with the kit's models, *schematic* a block's SPICE netlist alone,
+*model* the Python model. Mismatch rows are the sigma of 30 fixed-seed samples at tt.
+
+.. include:: datasheet_table.rst
+
+Output noise
+------------
+
+The model in ``model/`` predicts each output's noise from block simulations at the same
+corner: the reference line's noise ahead of the filter (the core without its filters,
+``.noise`` at vgn_ref and vgp_ref), R_f and C_f (the filter alone), and each output
+stage's own noise and transconductance with its gate held by a noiseless copy of the
+line:
+
+.. math::
+
+   S_{out}(f) = S_{stage}(f) + G_m^2 \, |H(f)|^2 \left(S_{line}(f) + 4kTR_f\right),
+   \qquad H(f) = \frac{1}{1 + j 2\pi f R_f C_f}
+
+It compares the result with the extracted macro's ``.noise`` at each output (the noise
+bench's decks) and prints the worst output's error at 10 kHz as ``noise_err_pct``,
+held to 20% by the row model_noise. The plot shows sink 0 and the source at the three
+corners, the extracted macro in colour and the model dashed over it, from the model
+bench's runs in the clean-clone CI run of commit b2c2481.
+
+.. image:: noise.png
+
+.. list-table:: Model against the extracted macro (clean-clone CI run of commit b2c2481)
+   :header-rows: 1
+
+   * - Corner
+     - 10 kHz, model
+     - 10 kHz, extracted
+     - Error, worst output
+     - 1 kHz, model
+     - 1 kHz, extracted
+     - rms 1 Hz to 1 MHz, model
+     - rms, extracted
+   * - tt
+     - 3.31 pA/rtHz
+     - 3.35 pA/rtHz
+     - 1.2%
+     - 15.8 pA/rtHz
+     - 15.0 pA/rtHz
+     - 2.71 nA
+     - 2.77 nA
+   * - ss_cold
+     - 2.78
+     - 2.83
+     - 1.9%
+     - 11.5
+     - 11.0
+     - 2.23
+     - 2.28
+   * - ff_hot
+     - 4.11
+     - 4.12
+     - 2.3%
+     - 23.2
+     - 21.6
+     - 3.37
+     - 3.44
+
+At 10 kHz the stage's own noise is most of the output's: 85% of the noisiest output's
+power at tt, 90% at ss_cold and 76% at ff_hot, where R_f's share is 23% and the
+reference line's 1%. Of sink 0's 2.71 nA rms at tt, 2.2 nA comes from 1 Hz to 1 kHz,
+where the line's and R_f's noise pass the filter, and 1.6 nA from 1 kHz to 1 MHz,
+mostly the stage's own (model). The model reads the 1 kHz figure 4 to 7% high. It
+leaves out the filter's distributed poly capacitance and the line's source impedance,
+the likeliest places for the two to part; that was not checked further.
+
+ngspice drops the temperature coefficient of res_xhigh_po's body: the simulated R_f
+moves by under 0.002% between 25 C and -40 C, and by -3.1% between 25 C and 105 C,
+against the kit's -18%. The model applies the kit's own coefficient, from the kit's
+primitive models, resistor models, section "2K Ohm/sq Poly Resistors": tc1 = -1.47e-3
+- 5e-7 Rs per kelvin with Rs = 2000 ohm per square (-2.47e-3 per kelvin), tc2 = 2.7e-6
+per kelvin squared, about 25 C. Its figures named ``_kit`` use it; the others use R_f as
+ngspice simulates it, as the transistor rows do.
+
+.. list-table:: R_f with the kit's coefficient (model, CI run of commit b2c2481)
+   :header-rows: 1
+
+   * - Corner
+     - R_f simulated
+     - R_f, kit's coefficient
+     - R_f C_f, kit's coefficient
+     - 10 kHz noise, kit's coefficient
+     - 1 kHz noise, kit's coefficient
+   * - tt
+     - 50.0 MOhm
+     - 49.7 MOhm
+     - 749 us
+     - 3.31 pA/rtHz
+     - 15.9 pA/rtHz
+   * - ss_cold
+     - 57.5
+     - 67.4
+     - 1138
+     - 2.76
+     - 10.8
+   * - ff_hot
+     - 41.2
+     - 34.8
+     - 463
+     - 4.20
+     - 25.1
+
+With the kit's coefficient the 10 kHz noise at ff_hot rises from 4.11 to 4.20 pA/rtHz,
+still under 5; the noise rows, which ngspice judges, cannot see this.
+
+Wake-up
+-------
+
+The wake bench releases pd at 5.05 us on a supply with 100 ns edges and a 0.1 V droop
+from 6 to 16 us after the release, with the sequencer in the loop (Icarus through
+d_cosim) and a 1 MHz clock. The wake-up time runs from the release until every output
+stays within 1% of its settled value, and not before the bypass opens. The plot is the
+wake bench on the extracted core in the clean-clone CI run of commit b2c2481
+(``scripts/plot_wake_corners.py``).
+
+.. image:: wake_corners.png
+
+The model predicts the wake-up as the later of the bypass opening (the first clock
+edge after core_ok, then the synchroniser and the count) and the lines' settling
+through the closed bypass (R_on C_f from the filter's own run). It takes core_ok's
+delay from the blocks' start-up run, which drives the enable directly.
+
+.. list-table:: Wake-up, model against the extracted macro (CI run of commit b2c2481)
+   :header-rows: 1
+
+   * - Corner
+     - core_ok after release, model
+     - Bypass opening, model
+     - Bypass opening, extracted
+     - Wake-up, model
+     - Wake-up, extracted
+   * - tt
+     - 0.10 us
+     - 10.21 us
+     - 10.21 us
+     - 10.21 us
+     - 10.22 us
+   * - ss_cold
+     - 0.204 us
+     - 10.21 us
+     - 11.21 us
+     - 10.21 us
+     - 16.01 us
+   * - ff_hot
+     - 0.075 us
+     - 10.21 us
+     - 10.21 us
+     - 10.21 us
+     - 10.22 us
+
+The model meets the transistors at tt and ff_hot and misses twice at ss_cold. There
+core_ok comes 1.3 ns before the first clock edge in the blocks' run (the model prints
+this as ``edge_margin_ns``); the level shifter, the enable buffers and the extracted
+wiring that the run leaves out delay it past that edge, so the extracted macro opens
+one clock later. And the model has no term for the supply's return from the droop,
+16 us after the release, where the source leaves the 1% band for a moment; that sets
+the extracted figure of 16.01 us.
+
+Output current
+--------------
+
+The curves bench sweeps each corner's temperature from -40 to 105 C, VDDA from 1.62 to
+1.98 V, and each output's own pin voltage with the others on their loads, on the
+extracted core with the bypass closed (``make datasheet-plots``, run on the circuit of
+commit b2c2481). The output follows 1/(mu R^2) of the constant-gm core: about
++2200 ppm/K, while a supply step from 1.62 to 1.98 V moves it by 0.12 to 0.26%.
+
+.. image:: current_vs_temp_supply.png
+
+A sink holds its current down to 0.4 V and below; the source, behind the pad's
+500 ohm, holds its current up to 1.2 V at the pad and beyond.
+
+.. image:: compliance.png
+
+Mismatch
+--------
+
+Each output's deviation from the mean of the four in the 30 fixed-seed samples of the
+mismatch bench at tt, extracted core, clean-clone CI run of commit b2c2481
+(``scripts/plot_mismatch.py``):
+
+.. image:: mismatch.png
+
+The model's Monte Carlo (``make model-mc``) draws 100,000 sets of outputs at each
+corner from the covariance of the model bench's 30 fixed-seed mismatch samples of the
+blocks, and spreads them over supply and temperature with the simulated slopes. The
+mismatch samples run on the schematic blocks, where a multi-finger device carries one
+mismatch draw; the mismatch rows run on the extracted core, whose fingers draw apart,
+so the model's sigma is the higher of the two. A draw fails where an output lies beyond
+three times the specification's 1.5% sigma from the mean of the four, or, at tt, beyond
+5% from 10 uA.
+
+.. include:: model_mc_results.rst
+
+The table comes from ``make model-mc`` at commit 4d3c786 (model bench on the schematic
+blocks, then 100,000 draws a corner). No draw leaves an output more than 4.5% from the
+mean of the four. The core's own mismatch moves all four outputs together by about
+2.9% sigma at tt, so 14,086 of the 100,000 draws at tt (14%) put an output more than 5%
+from 10 uA. The specification judges the typical output without mismatch
+(output_typical, 1.0%), so no row fails; a user who needs 5% absolute accuracy per die
+must trim or calibrate.
+
+Toward the 1 kHz stretch limit
+------------------------------
+
+At 1 kHz most of the noise is R_f's own, across C_f, times the stage's
+transconductance. ``make model-mc`` also asks the model what R_f, C_f or the
+transconductance must become for 12 pA/rtHz at 1 kHz at each corner, and what area
+the filters would then take:
+
+.. include:: model_stretch_results.rst
+
+R_f alone would have to grow 5.9 times at ff_hot, to about 240 MOhm there and 290
+MOhm at tt, as the plan expected, and its poly no longer fits under the MIMs. Growing
+R_f and C_f together by 1.86 times meets the limit at every corner, but the two filters
+would take 27,700 um2 of MIM against 14,840 now, and the tile is 36,000 um2 in all.
+Lowering the stages' transconductance to 0.48 of its value would meet it too (the
+model scales the stages' own noise with it); that means more degeneration, whose drop
+comes out of the outputs' headroom, and no circuit for it was tried. The stretch row
+therefore stays open (``signoff/pending``).
+
+Layout
+------
+
+.. image:: layout.png
+
+The floorplan is in the README. DRC (KLayout and Magic rules) and LVS (netgen) of the
+drawn core are clean in the same sign-off run.

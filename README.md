@@ -32,6 +32,7 @@ every row is signed off on its extracted netlist. The drawn core fills the Tiny 
 | invela_core | `analog/invela_core.spice` | the drawn analog macro: level shifters, enable buffers and the blocks above |
 | invela | `analog/invela.spice` | invela_core with the sequencer |
 | wake_sequencer | `rtl/wake_sequencer.sv` | two-flop synchroniser on core_ok, count of 9 clocks, byp and ready |
+| model | `model/` | Python model of the outputs' noise, current, slopes, mismatch and wake-up, from block simulations at each corner |
 
 The schematics describe what is drawn: every poly resistor is written as its drawn
 bars, each shortened for its contact heads, and every multi-finger transistor carries
@@ -91,18 +92,21 @@ alone, and the logic rows from the RTL and the routed sequencer.
 | core_width, core_height | drawn core | 160 um, 225 um | layout | 160 um, 225 um | met |
 | core_area (reported) | drawn core | 36,000 um2 | layout | | reported |
 | DRC, LVS | drawn core, KLayout and Magic rules, netgen | 0 errors, match | layout | | met |
-| model_noise | model against transistors at 10 kHz | not run | | at most 20% | pending: no model |
+| model_noise | model against the extracted macro at 10 kHz, worst output | 2.29% | ff_hot | at most 20% | met |
+| model_noise_10k (project) | the model's 10 kHz noise, worst output | 4.11 pA/rtHz | ff_hot | at most 5 | met |
 
-The noise bench runs sink 0 and the source: the three sinks repeat one stack on one
-filtered line, and sink 0 was the worst of them wherever all four were run. The
-planted faults are each caught: a filter capacitor of a tenth of its size (by
-opening_step_p), a sequencer that does not restart its count (by logic_bench), a sink
-cascode gate wired to the filtered line in the schematic, and filter_p's R_f drawn
-without its n-well (both by LVS of the drawn core). The crossings are in
-`doc/crossings.rst`. The wake-up at tt on the extracted core, from the run of commit d1fdbfd, settles in 10.22 us,
-with the bypass opening at 10.21 us after release:
-
-![Wake-up at tt](doc/wake_tt.png)
+The noise bench runs all four outputs. The model's figures come from the blocks'
+schematics at the same corner (the core, start-up and array without their filters; the
+filter alone) and are held against the extracted macro's noise. The planted faults are
+each caught: a filter capacitor of a tenth of its size (by opening_step_p), R_f's
+segments typed at a quarter of their length (by the model's row model_noise_10k, at
+ff_hot), a sequencer that does not restart its count (by logic_bench), a sink cascode
+gate wired to the filtered line in the schematic, and filter_p's R_f drawn without its
+n-well (both by LVS of the drawn core). The crossings are in
+`doc/crossings.rst`. The datasheet, `doc/datasheet.rst`, gives every figure with its
+minimum, typical and maximum over the corners, its source and its run, with the
+noise spectra, the wake-up at each corner, the output current against temperature,
+supply and pin voltage, and the mismatch spread.
 
 Rows and parts not met or not built yet are listed, with their reasons, in
 `signoff/pending`, which CI prints.
@@ -162,15 +166,30 @@ transient fallback. That is by design: a plain `op` of the weak-inversion core m
 Newton (see `doc/failures.rst`), so the benches take their operating point with
 `optran`. The dc-type benches and the wake and dip benches take it in power-down and
 release pd by transient; the dc-type benches average each figure over the last
-microseconds of a trace that runs 8 us or more past the release. The noise bench runs
-`optran` for 10 ms in 1 us steps with the macro on, so R_f C_f has settled; other steps
-and supply ramps stop on the extracted core at one corner or another (see
-`doc/failures.rst`).
+microseconds of a trace that runs 8 us or more past the release. The noise bench
+(`scripts/noise_bench.py`) takes it in two ngspice runs: a 20 us pseudo-transient with
+the bypass closed, then Newton from all of those nodes with the bypass open.
+
+Run the model at the three corners, its 100,000-draw Monte Carlo and its filter
+sizing for the 1 kHz stretch limit, outside CI (a few minutes); the results go to
+`doc/model_mc_results.rst` and `doc/model_stretch_results.rst`:
+
+    make model-mc
+
+Draw the datasheet's table and plots from a finished sign-off run (`RUN` is its
+`build/signoff/invela/spec` folder; the curves bench runs at each corner, about
+3 minutes a corner):
+
+    make datasheet RUN=... RUN_NAME="..."
+    make -j3 datasheet-plots RUN=...
 
 ## Documents
 
+- `doc/datasheet.rst`: the datasheet, with its generated table `doc/datasheet_table.rst`.
 - `doc/design_review.rst`: the review findings and the test or run covering each.
 - `doc/failures.rst`: each design failure met on the way, with its cause and fix.
 - `doc/crossings.rst`: the crossing runs, with the generated `doc/crossings_results.rst`.
 - `doc/wake_tt.png`: the wake-up at tt on the extracted core; `make run` draws it again.
+- `doc/noise.png`, `doc/wake_corners.png`, `doc/current_vs_temp_supply.png`,
+  `doc/compliance.png`, `doc/mismatch.png`: the datasheet's plots.
 - `doc/layout.png`: the drawn core; `make layout-png` draws it again.
