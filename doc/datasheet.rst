@@ -232,7 +232,8 @@ wake bench on the extracted core in the clean-clone CI run of commit b2c2481
 
 The model predicts the wake-up as the later of the bypass opening (the first clock
 edge after core_ok, then the synchroniser and the count) and the lines' settling
-through the closed bypass (R_on C_f from the filter's own run). It takes core_ok's
+through the closed bypass (R_on C_f from the filter's own run), and the supply edges
+below. It takes core_ok's
 delay from the blocks' start-up run, which drives the enable directly.
 
 .. list-table:: Wake-up, model against the extracted macro (CI run of commit b2c2481)
@@ -267,9 +268,11 @@ The model meets the transistors at tt and ff_hot and misses twice at ss_cold. Th
 core_ok comes 1.3 ns before the first clock edge in the blocks' run (the model prints
 this as ``edge_margin_ns``); the level shifter, the enable buffers and the extracted
 wiring that the run leaves out delay it past that edge, so the extracted macro opens
-one clock later. And the model has no term for the supply's return from the droop,
-16 us after the release, where the source leaves the 1% band for a moment; that sets
-the extracted figure of 16.01 us.
+one clock later. The model also runs the blocks through the supply's return from the
+droop, 16 us after the release, with the lines held as C_f holds them, and counts that
+edge if an output leaves the 1% band there (``edge_peak_pct``). On the schematic blocks
+the source's excursion at ss_cold is 0.94%, just inside the band; on the extracted
+macro it is 1.14%, which sets the extracted figure of 16.01 us.
 
 Output current
 --------------

@@ -39,6 +39,8 @@ RELEASE_S = 5.05e-6
 CLOCK_DELAY_S = 0.255e-6
 CLOCK_PERIOD_S = 1e-6
 SYNC_STAGES = 2
+# The wake bench's supply returns from its droop 15.95 to 16.05 us after the release
+SUPPLY_RETURN_S = 16.05e-6
 SEQUENCER = os.path.join("rtl", "wake_sequencer.sv")
 
 
@@ -79,7 +81,8 @@ def blocks(corner, header, name, op_only=False):
     text = sim.run(deck, corner.folder, "model blocks done" if not op_only else "i_source_a")
     names = ["line_n_v", "drop_p_v"] + [f"i_{out}_a" for out in OUTPUTS]
     if not op_only:
-        names += ["di_sink0_dv", "di_source_dv", "i_held_sink0_a", "i_held_source_a"]
+        names += ["di_sink0_dv", "di_source_dv", "i_held_sink0_a", "i_held_source_a",
+                  "edge_sink0_pct", "edge_source_pct"]
         names += [f"gm_{out}_s" for out in OUTPUTS]
     found = sim.figures(text, names, deck)
     for out in OUTPUTS:
@@ -220,8 +223,11 @@ def wake(params):
                                      blk["gm_sink0_s"], blk["i_sink0_a"], BAND)
     t_p = t_ok + eq.line_settle_time(flt["ron_p_ohm"] * flt["cf_p_f"], blk["drop_p_v"],
                                      blk["gm_source_s"], blk["i_source_a"], BAND)
+    # an output that leaves the band at the supply's return settles only after it
+    edge = max(blk["edge_sink0_pct"], blk["edge_source_pct"]) / 100
+    t_edge = [SUPPLY_RETURN_S] if edge > BAND else []
     return {"t_ok": t_ok, "t_open": t_open, "t_line_n": t_n, "t_line_p": t_p,
-            "t_wake": eq.wake_time(t_open, [t_n, t_p]),
+            "t_wake": eq.wake_time(t_open, [t_n, t_p] + t_edge), "edge": edge,
             "margin": eq.edge_margin(RELEASE_S, t_ok, CLOCK_DELAY_S, CLOCK_PERIOD_S)}
 
 
@@ -274,6 +280,7 @@ def evaluate(params):
     fig["t_ok_us"] = times["t_ok"] * 1e6
     fig["t_open_us"] = times["t_open"] * 1e6
     fig["edge_margin_ns"] = times["margin"] * 1e9
+    fig["edge_peak_pct"] = times["edge"] * 100
     fig["wake_us"] = times["t_wake"] * 1e6
     return fig, worst_output, {"model": model, "kit": kit, "macro": macro, "freq": freq}
 

@@ -101,7 +101,8 @@ def synthetic_params():
               "sequencer_count": 9,
               "blocks": {"line_n_v": 0.7, "drop_p_v": 1.2, "i_sink0_a": 1e-5, "i_sink1_a": 1e-5,
                          "i_sink2_a": 1e-5, "i_source_a": 1e-5, "gm_sink0_s": 6.6e-5, "gm_sink1_s": 6.6e-5,
-                         "gm_sink2_s": 6.6e-5, "gm_source_s": 5.8e-5},
+                         "gm_sink2_s": 6.6e-5, "gm_source_s": 5.8e-5,
+                         "edge_sink0_pct": 0.3, "edge_source_pct": 0.5},
               "line_psd": {"n": (1e-14 + 1e-11 / freq).tolist(), "p": (1e-14 + 1e-11 / freq).tolist()},
               "stage_psd": {out: np.full_like(freq, 9e-24).tolist() for out in bench.OUTPUTS},
               "filter": {"rf_n_ohm": 5e7, "cf_n_f": 1.5e-11, "rf_p_ohm": 5e7, "cf_p_f": 1.5e-11,
@@ -162,3 +163,13 @@ def test_shares_add_up_to_the_output():
     parts = bench.shares(params, "source")
     _, model = bench.predict(params)
     assert sum(parts.values()) == pytest.approx(model["source"], rel=1e-12)
+
+
+def test_a_supply_edge_beyond_the_band_sets_the_wake_up():
+    params = synthetic_params()
+    figures, _, _ = bench.evaluate(params)
+    assert figures["wake_us"] == pytest.approx(figures["t_open_us"])
+    params["blocks"]["edge_source_pct"] = 1.2
+    figures, _, _ = bench.evaluate(params)
+    print(f"model_sim: wake-up {figures['wake_us']:.2f} us with a 1.2% edge")
+    assert figures["wake_us"] == pytest.approx(bench.SUPPLY_RETURN_S * 1e6)

@@ -4,7 +4,7 @@
 .include @NODESET@
 
 * Core, start-up and array, enabled, without the filters
-vsup vdda 0 dc {vdd} ac 0
+vsup vdda 0 dc {vdd} ac 0 pwl(0 {vdd-0.1} 1u {vdd-0.1} 1.1u {vdd})
 xcore vdda 0 en enb vbn vbp vcn vcp vgn_ref vcna bmr_core
 xstartup vdda 0 en enb vbn vbp vcn vcp vgn_ref vcna ok startup
 xarray vdda 0 en enb vgn_ref vcna vgn_ref vgp_ref vgn vgp isnk0 isnk1 isnk2 isrc mirror_array
@@ -105,6 +105,14 @@ ac lin 1 10k 10k
 let gm_source_s = abs(i(vs3))
 print gm_source_s
 alter vhp ac = 0
+
+* Supply's return from a 0.1 V droop in 100 ns, lines held as C_f holds them
+* The transient's DC values take the drooped supply; the held lines stay.
+tran 2n 4u
+let last = length(time) - 1
+let edge_sink0_pct = vecmax(abs(i(vs0) / i(vs0)[last] - 1)) * 100
+let edge_source_pct = vecmax(abs(i(vs3) / i(vs3)[last] - 1)) * 100
+print edge_sink0_pct edge_source_pct
 
 echo "model blocks done"
 .endc
