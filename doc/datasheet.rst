@@ -231,10 +231,12 @@ wake bench on the extracted core in the clean-clone CI run of commit b2c2481
 .. image:: wake_corners.png
 
 The model predicts the wake-up as the later of the bypass opening (the first clock
-edge after core_ok, then the synchroniser and the count) and the lines' settling
-through the closed bypass (R_on C_f from the filter's own run), and the supply edges
-below. It takes core_ok's
-delay from the blocks' start-up run, which drives the enable directly.
+edge after core_ok, then the synchroniser and the count), the lines' settling through
+the closed bypass, and the supply edges below. Each reference diode first slews its
+C_f with its own current, then settles with C_f times its 1/gm plus the switch's
+on-resistance (from the filter's own run); the P line starts once the N line has
+slewed, because the P reference's feed hangs on vgn_ref. It takes core_ok's delay from
+the blocks' start-up run, which drives the enable directly.
 
 .. list-table:: Wake-up, model against the extracted macro (CI run of commit b2c2481)
    :header-rows: 1

@@ -219,10 +219,13 @@ def wake(params):
     t_open = eq.opening_time(RELEASE_S, t_ok, CLOCK_DELAY_S, CLOCK_PERIOD_S,
                              params["sequencer_count"] + SYNC_STAGES)
     # the N line charges from VSS, the P line from VDDA, each through its closed bypass
-    t_n = t_ok + eq.line_settle_time(flt["ron_n_ohm"] * flt["cf_n_f"], blk["line_n_v"],
-                                     blk["gm_sink0_s"], blk["i_sink0_a"], BAND)
-    t_p = t_ok + eq.line_settle_time(flt["ron_p_ohm"] * flt["cf_p_f"], blk["drop_p_v"],
-                                     blk["gm_source_s"], blk["i_source_a"], BAND)
+    # the reference diodes match the output units, so they share their current and gm
+    t_n = t_ok + eq.line_settle_time(flt["cf_n_f"], flt["ron_n_ohm"], blk["line_n_v"], blk["gm_sink0_s"],
+                                     blk["i_sink0_a"], blk["i_sink0_a"], BAND)
+    # the P reference's feed hangs on vgn_ref, which the N line holds down while it slews
+    slew_n = eq.slew_time(flt["cf_n_f"], blk["line_n_v"], blk["gm_sink0_s"], blk["i_sink0_a"])
+    t_p = t_ok + slew_n + eq.line_settle_time(flt["cf_p_f"], flt["ron_p_ohm"], blk["drop_p_v"],
+                                              blk["gm_source_s"], blk["i_source_a"], blk["i_source_a"], BAND)
     # an output that leaves the band at the supply's return settles only after it
     edge = max(blk["edge_sink0_pct"], blk["edge_source_pct"]) / 100
     t_edge = [SUPPLY_RETURN_S] if edge > BAND else []
@@ -281,6 +284,8 @@ def evaluate(params):
     fig["t_open_us"] = times["t_open"] * 1e6
     fig["edge_margin_ns"] = times["margin"] * 1e9
     fig["edge_peak_pct"] = times["edge"] * 100
+    fig["t_sinks_us"] = times["t_line_n"] * 1e6
+    fig["t_source_us"] = times["t_line_p"] * 1e6
     fig["wake_us"] = times["t_wake"] * 1e6
     return fig, worst_output, {"model": model, "kit": kit, "macro": macro, "freq": freq}
 

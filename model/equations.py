@@ -155,11 +155,26 @@ def rc_settle_time(tau, start_error, band):
     return tau * math.log(start_error / band) if start_error > band else 0.0
 
 
-def line_settle_time(tau_bypass, step_v, gm, i_out, band):
-    """Time for a gate line charged through the closed bypass to bring its output into band."""
-    if i_out <= 0:
-        raise ModelError(f"output current {i_out} A is not positive")
-    return rc_settle_time(tau_bypass, step_v * gm / i_out, band)
+def slew_time(c_f, step_v, gm, i_ref):
+    """Time for a reference diode to slew C_f to within i_ref / gm of its final value."""
+    if i_ref <= 0 or gm <= 0:
+        raise ModelError("current and transconductance must be positive")
+    return c_f * max(abs(step_v) - i_ref / gm, 0) / i_ref
+
+
+def line_settle_time(c_f, r_on, step_v, gm, i_ref, i_out, band):
+    """Time for a gate line charged through the closed bypass to bring its output into band.
+
+    The reference diode first slews C_f with its current, until the line is within
+    i_ref / gm of its value; it then settles with C_f times the diode's 1/gm plus the
+    switch's on-resistance, until the output's error gm dV / i_out is inside band.
+    """
+    if i_out <= 0 or i_ref <= 0 or gm <= 0:
+        raise ModelError("currents and transconductance must be positive")
+    linear_v = i_ref / gm
+    slew = slew_time(c_f, step_v, gm, i_ref)
+    tau = c_f * (r_on + 1 / gm)
+    return slew + rc_settle_time(tau, min(abs(step_v), linear_v) * gm / i_out, band)
 
 
 def first_edge(t_ready, clock_delay, clock_period):

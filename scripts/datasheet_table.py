@@ -50,6 +50,8 @@ MODEL_FIGURES = (
     ("slope_t_ppm", "Temperature slope of the output current, worst output", "ppm/K"),
     ("sigma_source_pct", "Mismatch sigma of the source, 30 fixed seeds (blocks)", "%"),
     ("t_ok_us", "Core start-up to core_ok (blocks)", "us"),
+    ("t_sinks_us", "Model: sinks within 1% through the closed bypass, after release", "us"),
+    ("t_source_us", "Model: source within 1% through the closed bypass, after release", "us"),
     ("edge_margin_ns", "core_ok ahead of the first clock edge on the wake bench (blocks)", "ns"),
     ("edge_peak_pct", "Output excursion at a 0.1 V, 100 ns supply return, lines held (blocks)", "%"),
     ("wake_us", "Model: predicted wake-up settling on the wake bench's clock", "us"),

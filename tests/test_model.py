@@ -126,7 +126,12 @@ def test_wake_up_times():
     assert eq.opening_time(5.05e-6, 0.21e-6, 0.255e-6, 1e-6, 11) == pytest.approx(11.205e-6)
     # core_ok 5 ns ahead of the edge at 5.255 us
     assert eq.edge_margin(5.05e-6, 0.2e-6, 0.255e-6, 1e-6) == pytest.approx(5e-9)
-    # 1 V on a line of 0.1 mS into 10 uA is a 10-fold error: ln(1000) time constants
-    assert eq.line_settle_time(1e-6, 1.0, 1e-4, 1e-5, 0.01) == pytest.approx(1e-6 * math.log(1000))
+    # 1 V on 10 pF from a 10 uA, 0.1 mS diode: slews 0.9 V in 0.9 us, then 0.1 V, a
+    # 100% error, settles with 10 pF times 10 kOhm plus 1 kOhm, ln(100) time constants
+    t = eq.line_settle_time(10e-12, 1e3, 1.0, 1e-4, 1e-5, 1e-5, 0.01)
+    assert t == pytest.approx(0.9e-6 + 10e-12 * 11e3 * math.log(100))
+    # a step inside the linear range does not slew
+    assert eq.line_settle_time(10e-12, 0.0, 0.05, 1e-4, 1e-5, 1e-5, 0.01) == pytest.approx(
+        10e-12 * 1e4 * math.log(50))
     assert eq.rc_settle_time(1e-6, 0.005, 0.01) == 0.0
     assert eq.wake_time(10e-6, [4e-6, 12e-6]) == 12e-6
