@@ -11,15 +11,15 @@ xnrra nrs nrrm VSS sky130_fd_pr__res_high_po_1p41 l=15.6
 xnrrb nrrm VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.6
 
 * Sinks
-xs0c isnk0 vcn_out s0d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xs0c isnk0 ibias s0d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs0u s0d vgn s0s VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs0ra s0s s0rm VSS sky130_fd_pr__res_high_po_1p41 l=15.6
 xs0rb s0rm VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.6
-xs1c isnk1 vcn_out s1d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xs1c isnk1 ibias s1d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs1u s1d vgn s1s VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs1ra s1s s1rm VSS sky130_fd_pr__res_high_po_1p41 l=15.6
 xs1rb s1rm VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.6
-xs2c isnk2 vcn_out s2d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xs2c isnk2 ibias s2d VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs2u s2d vgn s2s VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xs2ra s2s s2rm VSS sky130_fd_pr__res_high_po_1p41 l=15.6
 xs2rb s2rm VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.6
@@ -42,7 +42,7 @@ xpfrb pfrm VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.6
 xsrra VDDA srrm VDDA sky130_fd_pr__res_high_po_1p41 l=15.6
 xsrrb srrm srs VDDA sky130_fd_pr__res_high_po_1p41 l=15.6
 xsru srd vgp srs VDDA sky130_fd_pr__pfet_01v8 w=60 l=2 nf=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
-xsrc isrc vcp_out srd VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xsrc isrc vcpa srd VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd=120.58 ps=120.58
 
 * N cascode bias: a full copy of the core current into a replica unit over R plus a Vds allowance
 * It must not come from vgp_ref: the P feed's cascode would then latch the array off
@@ -70,23 +70,6 @@ xbpd vcpa vcpa bpr VDDA sky130_fd_pr__pfet_01v8 w=60 l=1 nf=8 ad=17.4 as=17.4 pd
 xbpu vcpa vgn_ref bps VSS sky130_fd_pr__nfet_01v8 w=30 l=2 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xbpra bps bprm VSS sky130_fd_pr__res_high_po_1p41 l=15.6
 xbprb bprm VSS VSS sky130_fd_pr__res_high_po_1p41 l=15.6
-
-* Output cascode gates, filtered
-* A 0.1 V supply edge in 100 ns moves the core's copies, and with them ibias and vcpa,
-* by up to 12 mV for some 150 ns, and the outputs left the 1% band. The output
-* cascodes take their gates through 300 kOhm into 2 pF (0.7 us); the other loads of
-* both lines stay unfiltered, so the start-up's replica and core_ok are not slowed.
-* Each resistor is four bars of 10 um, as drawn in the 41.5 um beside the array
-xcnr1 ibias cnr1 VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcnr2 cnr1 cnr2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcnr3 cnr2 cnr3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcnr4 cnr3 vcn_out VSS sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcnc VSS vcn_out VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=9 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcpr1 vcpa cpr1 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcpr2 cpr1 cpr2 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcpr3 cpr2 cpr3 VDDA sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcpr4 cpr3 vcp_out VDDA sky130_fd_pr__res_xhigh_po_0p35 l=10
-xcpc VDDA vcp_out VDDA VDDA sky130_fd_pr__pfet_01v8 w=30 l=9.4 nf=2 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * Power-down clamps on the reference lines only
 * vgn and vgp get none: C_f discharges through the closed bypass

@@ -289,59 +289,6 @@ proc array_snake {bank a b mid} {
     }
 }
 
-# Bank of res_xhigh_po_0p35 bars, in an n-well ring if guard; returns as array_bank
-proc array_xbank {name l nbars x y guard net} {
-    set params [list l $l nx $nbars viagb 100]
-    if {$guard} { lappend params n_guard 1 }
-    lassign [place res_xhigh_po_0p35 $name $params $x $y] bx by tx ty
-    set off [expr {$guard ? 0.045 : 0.0}]
-    set xs {}
-    for {set k 0} {$k < $nbars} {incr k} { lappend xs [expr {$bx + ($guard ? 1.31 : 1.005) + 0.83 * $k}] }
-    set bot [list [expr {$by + 0.86 + $off}] [expr {$by + 2.965 + $off}]]
-    set top [list [expr {$by + $l + 2.855 + $off}] [expr {$by + $l + 4.96 + $off}]]
-    array_rect m1 $net [expr {$bx + 0.29}] [expr {$by + 0.15}] [expr {$tx - 0.29}] [expr {$by + 0.38}] 0
-    return [dict create box [list $bx $by $tx $ty] xs $xs bot $bot top $top ring [expr {$by + 0.265}] net $net]
-}
-# Its bars in series, first and last at the bottom (an even count); pads are 0.25 um wide
-proc array_xsnake {bank a b mid} {
-    set xs [dict get $bank xs]
-    set n [llength $xs]
-    for {set k 0} {$k < $n} {incr k} {
-        foreach end {bot top} {
-            lassign [dict get $bank $end] y1 y2
-            if {$end eq "bot"} {
-                set net [expr {$k == 0 ? $a : ($k == $n - 1 ? $b : "$mid[expr {$k + $k % 2}]")}]
-            } else {
-                set net "$mid[expr {$k + 1 - $k % 2}]"
-            }
-            array_rect m1 $net [expr {[lindex $xs $k] - 0.125}] $y1 [expr {[lindex $xs $k] + 0.125}] $y2 0
-        }
-    }
-    for {set k 0} {$k < $n - 1} {incr k} {
-        set end [expr {$k % 2 ? "bot" : "top"}]
-        lassign [dict get $bank $end] y1 y2
-        set ym [expr {($y1 + $y2) / 2.0}]
-        array_rect m1 "$mid[expr {$k + 1}]" [expr {[lindex $xs $k] - 0.125}] [expr {$ym - 0.5}] \
-            [expr {[lindex $xs [expr {$k + 1}]] + 0.125}] [expr {$ym + 0.5}]
-    }
-}
-
-# A MOS capacitor's strips on its body: the outer strips jog round the gate pads to the
-# ring metal, and a tap line at y joins the inner ones
-proc array_mos_cap {dev y} {
-    set net [dict get $dev body]
-    lassign [dict get $dev box] bx - tx
-    set xs [dict get $dev strips]
-    if {[dict get $dev flip]} {
-        set y1 [dict get $dev r1]; set y2 [expr {[dict get $dev s1] + 0.2}]
-    } else {
-        set y1 [expr {[dict get $dev s2] - 0.2}]; set y2 [dict get $dev r2]
-    }
-    array_rect m1 $net [expr {$bx + 0.29}] $y1 [expr {[lindex $xs 0] + 0.025}] $y2
-    array_rect m1 $net [expr {[lindex $xs end] - 0.025}] $y1 [expr {$tx - 0.29}] $y2
-    array_tap $dev $net $y
-}
-
 # Exit: a met2 stub from the box edge to a via2, labelled on met3
 proc array_exit {net x yedge yin} {
     array_rect m2 $net [expr {$x - 0.15}] [expr {min($yedge, $yin)}] [expr {$x + 0.15}] [expr {max($yedge, $yin)}]
@@ -367,8 +314,7 @@ proc array_clamp {device name x y drain gate rail} {
 
 # Three bands, bottom up: the N cascodes under the N units, the N degeneration bank with
 # the N replica and clamps, then the P rows in one n-well beside the P bank, the P clamps
-# and the P replica; right of the N bands and of the P replica, the output cascodes'
-# gate filters. Each N stack is split in halves placed mirror-wise about the middle
+# and the P replica. Each N stack is split in halves placed mirror-wise about the middle
 # of the row, and so is each resistor in the bank, so that every unit and its resistor
 # share one centroid. Wiring runs over the devices: met2 lines along the rows, met3
 # risers across them. iref_n and vgn_ref are drawn as one net, vgn_ref, as invela_core
@@ -402,8 +348,7 @@ proc mirror_array {} {
             array_strip_gate $c 2 -1
             set u [array_mos nfet_01v8 xbpu_$half 7.5 2 2 $x $yunit 0 [list bps vcpa bps] vgn_ref VSS]
         } else {
-            set cg [expr {[string match s? $s] ? "vcn_out" : "ibias"}]
-            set c [array_mos nfet_01v8 x${s}c_$half 7.5 2 2 $x $ycas 1 [list $out $mid $out] $cg VSS]
+            set c [array_mos nfet_01v8 x${s}c_$half 7.5 2 2 $x $ycas 1 [list $out $mid $out] ibias VSS]
             set u [array_mos nfet_01v8 x${s}u_$half 7.5 2 2 $x $yunit 0 [list $src $mid $src] $gate VSS]
             # Join the shared node in met1 straight through both rings
             set xm [lindex [dict get $c strips] 1]
@@ -421,24 +366,16 @@ proc mirror_array {} {
     array_ring_bar $dc1 $dc2
     array_ring_bar $du1 $du2
 
-    # Cascode gates: the sinks' on vcn_out, the others' on ibias, a met2 line at the gate vias
+    # Join the cascode gates in one bar along the row
     set c0 [lindex $cas 0]
+    set c1 [lindex $cas end]
     set ygc [dict get $c0 gv]
-    foreach c $cas {
-        array_gate_bar $c
-        if {[dict get $c gate] eq "ibias"} {
-            # Mid-pad: bp's strip-to-gate ties come within 0.14 um of a via by the pad's end
-            lassign [lindex [dict get $c pads] 0] p1 p2
-            set xg [expr {round(($p1 + $p2) / 2.0 / 0.005) * 0.005}]
-            array_via1 ibias $xg $ygc
-            array_line ibias $ygc $xg
-        }
-    }
+    array_rect m1 ibias [lindex [dict get $c0 pads] 0 0] [dict get $c0 g1] [lindex [dict get $c1 pads] end 1] [dict get $c0 g2]
 
     # Tap the strips and drop the unit gates onto lines over the N rows
     set yc [dict create]
     set j 0
-    foreach net {isnk0 isnk1 isnk2 vgp_ref vgn_ref bnr s0d nrd s1d pfd s2d vcn_out} {
+    foreach net {isnk0 isnk1 isnk2 vgp_ref vgn_ref bnr s0d nrd s1d pfd s2d} {
         dict set yc $net [expr {[dict get $c0 s1] + 0.35 + 0.6 * $j}]
         incr j
     }
@@ -464,9 +401,6 @@ proc mirror_array {} {
         array_tap $u [lindex $un 0] [dict get $yu [lindex $un 0]]
         set g [dict get $u gate]
         foreach k {0 1} { array_drop $u $k [dict get $yu $g] }
-        if {[dict get $c gate] eq "vcn_out"} {
-            foreach k {0 1} { array_drop $c $k [dict get $yc vcn_out] }
-        }
     }
 
     # Draw the N degeneration bank: a dummy bar at each end, each resistor's first bar
@@ -560,9 +494,9 @@ proc mirror_array {} {
     set ypu [expr {$yp + 9.34 + 0.27}]
     lassign [array_p_row 1 3.27 $yp 1 {
         xprc_a 4 vcpa {prd vgp_ref prd vgp_ref prd}
-        xsrc_a 4 vcp_out {srd isrc srd isrc srd}
+        xsrc_a 4 vcpa {srd isrc srd isrc srd}
         xbpd 8 vcpa {bpr vcpa bpr vcpa bpr vcpa bpr vcpa bpr}
-        xsrc_b 4 vcp_out {srd isrc srd isrc srd}
+        xsrc_b 4 vcpa {srd isrc srd isrc srd}
         xprc_b 4 vcpa {prd vgp_ref prd vgp_ref prd}
     } xdpc] dpc1 pcas dpc2
     # Close the n-well between the P rows
@@ -570,7 +504,7 @@ proc mirror_array {} {
     set bpd [lindex $pcas 2]
     foreach k {1 3 5 7} { array_strip_gate $bpd $k 1 }
     set pc0 [lindex $pcas 0]
-    foreach d $pcas { array_gate_bar $d }
+    array_rect m1 vcpa [lindex [dict get $pc0 pads] 0 0] [dict get $pc0 g1] [lindex [dict get [lindex $pcas end] pads] end 1] [dict get $pc0 g2]
 
     lassign [array_p_row 2 0.0 $ypu 0 {
         xpru_a 4 vgp_ref {prs prd prs prd prs}
@@ -584,7 +518,7 @@ proc mirror_array {} {
     # Tap the strips and drop the gates onto lines over the P rows
     set ypc [dict create]
     set j 0
-    foreach net {isrc vgp_ref bpr prd srd vcp_out} {
+    foreach net {isrc vgp_ref bpr prd srd} {
         dict set ypc $net [expr {[dict get $pc0 s1] + 0.35 + 0.6 * $j}]
         incr j
     }
@@ -600,9 +534,6 @@ proc mirror_array {} {
         foreach net [lsort -unique [dict get $d nets]] {
             if {$net eq "vcpa"} continue
             array_tap $d $net [dict get $ypc $net]
-        }
-        if {[dict get $d gate] eq "vcp_out"} {
-            foreach k {0 1 2 3} { array_drop $d $k [dict get $ypc vcp_out] }
         }
     }
     foreach d $punit {
@@ -713,12 +644,9 @@ proc mirror_array {} {
     dict set exits vgp [list top $xe]
 
     # Take vcpa from the P feed's drain to the P cascode gates and to its clamp
-    foreach d $pcas {
-        if {[dict get $d gate] ne "vcpa"} continue
-        set xg [expr {[lindex [dict get $d pads] 0 0] + 0.5}]
-        array_via1 vcpa $xg [dict get $pc0 gv]
-        array_line vcpa [dict get $pc0 gv] $xg
-    }
+    set xg [expr {[lindex [dict get $pc0 pads] 0 0] + 0.5}]
+    array_via1 vcpa $xg [dict get $pc0 gv]
+    array_line vcpa [dict get $pc0 gv] $xg
     array_riser vcpa 2.6 [list [dict get $pc0 gv] [dict get $yu vcpa]] [list [dict get $pc0 gv] [dict get $yu vcpa]]
     array_riser vcpa $xdq [list $ydq [dict get $yu vcpa]] [list [dict get $yu vcpa]]
 
@@ -738,62 +666,12 @@ proc mirror_array {} {
     set xe [array_riser enb 75.3 [list $ytopx $ygn]]
     array_line enb $ygn $xe
     dict set exits enb [list top $xe]
-    # Bring ibias down to its clamp and to the cascode gates' line
+    # Bring ibias down to its clamp and, under the right dummy, to the cascode gate bar
+    set xb [expr {[lindex [dict get $c1 pads] end 1] - 0.4}]
+    array_via1 ibias $xb $ygc
+    array_line ibias $ygc $xb
     set xe [array_riser ibias $xdc [list $ytopx $ydc $ygc] [list $ygc]]
     dict set exits ibias [list top $xe]
-
-    # Filter the output cascodes' gates right of the N rows: each a res_xhigh_po bar
-    # of four 10 um pieces into a MOS capacitor
-    # N: bar on the substrate at the rows' height, the nfet beside it, rings on one VSS bar
-    set rn [array_xbank xcnr 10 4 78.6 $ycas 0 VSS]
-    array_xsnake $rn ibias vcn_out cnr
-    set cn [array_mos nfet_01v8 xcnc 15 9 2 83.4 $ycas 1 {VSS VSS VSS} vcn_out VSS]
-    array_gate_bar $cn
-    array_mos_cap $cn [expr {[dict get $cn s1] + 1.2}]
-    array_rect m1 VSS [expr {[lindex [dict get $dc2 box] 2] - 1.0}] [dict get $cn r1] \
-        [expr {[lindex [dict get $cn box] 2] - 0.29}] [dict get $cn r2]
-    # ibias in at the first bar's foot, vcn_out out of the last to the gates
-    set xr0 [lindex [dict get $rn xs] 0]
-    set xr3 [lindex [dict get $rn xs] end]
-    array_via1 ibias $xr0 $ygc
-    array_line ibias $ygc $xr0
-    set xr [array_riser vcn_out $xr3 [list $ygc [dict get $yc vcn_out]] [list $ygc [dict get $yc vcn_out]]]
-    if {abs($xr - $xr3) > 0.05} { error "vcn_out riser off its bar" }
-    array_via1 vcn_out $xr3 $ygc
-    set xg [expr {[lindex [dict get $cn pads] 0 0] + 0.5}]
-    array_via1 vcn_out $xg $ygc
-    array_line vcn_out $ygc $xg
-
-    # P: the pfet above the N filter, the bar in its own n-well right of the P replica
-    set cp [array_mos pfet_01v8 xcpc 15 9.4 2 78.6 19.0 0 {VDDA VDDA VDDA} vcp_out VDDA]
-    array_gate_bar $cp
-    array_mos_cap $cp [expr {[dict get $cp s1] + 1.2}]
-    set rp [array_xbank xcpr 10 4 98.0 44.0 1 VDDA]
-    array_xsnake $rp vcpa vcp_out cpr
-    # Both rings up to the P cascodes' VDDA line
-    set ycr [array_ring $cp {82.0 90.0 96.0}]
-    set yrp [dict get $rp ring]
-    foreach xv {100.0 102.0} {
-        array_via1 VDDA $xv $yrp
-        array_line VDDA $yrp $xv
-    }
-    array_riser VDDA 97.5 [list $ycr $ypb $yrp] [list $ycr $ypb $yrp]
-    # vcpa in at the first bar's foot, from the P cascodes' gate line
-    set ygp [dict get $pc0 gv]
-    lassign [dict get $rp bot] yb1 yb2
-    set ypad [expr {($yb1 + $yb2) / 2.0}]
-    set xr0 [lindex [dict get $rp xs] 0]
-    set xr [array_riser vcpa $xr0 [list $ygp $ypad] [list $ygp]]
-    if {abs($xr - $xr0) > 0.05} { error "vcpa riser off its bar" }
-    array_via1 vcpa $xr0 $ypad
-    # vcp_out out of the last bar's foot, on the line over the P cascodes, down to the pfet
-    set yv [dict get $ypc vcp_out]
-    if {$yv < $yb1 + 0.2 || $yv > $yb2 - 0.2} { error "vcp_out line misses its bar's foot" }
-    set xr3 [lindex [dict get $rp xs] end]
-    array_via1 vcp_out $xr3 $yv
-    array_line vcp_out $yv $xr3
-    set xr [array_riser vcp_out 95.0 [list [dict get $cp gv] $yv] [list [dict get $cp gv] $yv]]
-    array_via1 vcp_out $xr [dict get $cp gv]
 
     array_draw_lines
 
