@@ -131,11 +131,11 @@ It compares the result with the extracted macro's ``.noise`` at each output (the
 bench's decks) and prints the worst output's error at 10 kHz as ``noise_err_pct``,
 held to 20% by the row model_noise. The plot shows sink 0 and the source at the three
 corners, the extracted macro in colour and the model dashed over it, from the model
-bench's runs in the clean-clone CI run of commit b2c2481.
+bench's runs in the clean-clone CI run of commit 7980dcc.
 
 .. image:: noise.png
 
-.. list-table:: Model against the extracted macro (clean-clone CI run of commit b2c2481)
+.. list-table:: Model against the extracted macro (clean-clone CI run of commit 7980dcc)
    :header-rows: 1
 
    * - Corner
@@ -187,7 +187,7 @@ primitive models, resistor models, section "2K Ohm/sq Poly Resistors": tc1 = -1.
 per kelvin squared, about 25 C. Its figures named ``_kit`` use it; the others use R_f as
 ngspice simulates it, as the transistor rows do.
 
-.. list-table:: R_f with the kit's coefficient (model, CI run of commit b2c2481)
+.. list-table:: R_f with the kit's coefficient (model, CI run of commit 7980dcc)
    :header-rows: 1
 
    * - Corner
@@ -225,7 +225,7 @@ The wake bench releases pd at 5.05 us on a supply with 100 ns edges and a 0.1 V 
 from 6 to 16 us after the release, with the sequencer in the loop (Icarus through
 d_cosim) and a 1 MHz clock. The wake-up time runs from the release until every output
 stays within 1% of its settled value, and not before the bypass opens. The plot is the
-wake bench on the extracted core in the clean-clone CI run of commit b2c2481
+wake bench on the extracted core in the clean-clone CI run of commit 7980dcc
 (``scripts/plot_wake_corners.py``).
 
 .. image:: wake_corners.png
@@ -238,33 +238,45 @@ on-resistance (from the filter's own run); the P line starts once the N line has
 slewed, because the P reference's feed hangs on vgn_ref. It takes core_ok's delay from
 the blocks' start-up run, which drives the enable directly.
 
-.. list-table:: Wake-up, model against the extracted macro (CI run of commit b2c2481)
+.. list-table:: Wake-up, model against the extracted macro (CI run of commit 7980dcc)
    :header-rows: 1
 
    * - Corner
      - core_ok after release, model
+     - Sinks within 1%, model
+     - Source within 1%, model
      - Bypass opening, model
      - Bypass opening, extracted
      - Wake-up, model
      - Wake-up, extracted
    * - tt
      - 0.10 us
+     - 2.03 us
+     - 3.70 us
      - 10.21 us
      - 10.21 us
      - 10.21 us
      - 10.22 us
    * - ss_cold
      - 0.204 us
+     - 2.97 us
+     - 5.64 us
      - 10.21 us
      - 11.21 us
      - 10.21 us
      - 16.01 us
    * - ff_hot
      - 0.075 us
+     - 1.43 us
+     - 2.42 us
      - 10.21 us
      - 10.21 us
      - 10.21 us
      - 10.22 us
+
+The lines settle well before the bypass opens: the count, not the filter, sets the
+wake-up at tt and ff_hot. The plot above shows the extracted sinks inside the band
+about 2 to 3 us after the release and the source later, as the model does.
 
 The model meets the transistors at tt and ff_hot and misses twice at ss_cold. There
 core_ok comes 1.3 ns before the first clock edge in the blocks' run (the model prints
@@ -274,7 +286,11 @@ one clock later. The model also runs the blocks through the supply's return from
 droop, 16 us after the release, with the lines held as C_f holds them, and counts that
 edge if an output leaves the 1% band there (``edge_peak_pct``). On the schematic blocks
 the source's excursion at ss_cold is 0.94%, just inside the band; on the extracted
-macro it is 1.14%, which sets the extracted figure of 16.01 us.
+macro it is 1.14%, which sets the extracted figure of 16.01 us. The excursion comes
+from the cascode bias lines, which follow the core through the edge; a filter on the
+output cascodes' gates cured it but its res_xhigh_po bars stopped other benches, and
+it was taken out again (see the design failures). The stretch row wakeup_fast (10 us)
+stays open.
 
 Output current
 --------------
@@ -282,7 +298,7 @@ Output current
 The curves bench sweeps each corner's temperature from -40 to 105 C, VDDA from 1.62 to
 1.98 V, and each output's own pin voltage with the others on their loads, on the
 extracted core with the bypass closed (``make datasheet-plots``, run on the circuit of
-commit b2c2481). The output follows 1/(mu R^2) of the constant-gm core: about
+commit 7980dcc). The output follows 1/(mu R^2) of the constant-gm core: about
 +2200 ppm/K, while a supply step from 1.62 to 1.98 V moves it by 0.12 to 0.26%.
 
 .. image:: current_vs_temp_supply.png
@@ -296,7 +312,7 @@ Mismatch
 --------
 
 Each output's deviation from the mean of the four in the 30 fixed-seed samples of the
-mismatch bench at tt, extracted core, clean-clone CI run of commit b2c2481
+mismatch bench at tt, extracted core, clean-clone CI run of commit 7980dcc
 (``scripts/plot_mismatch.py``):
 
 .. image:: mismatch.png
@@ -312,7 +328,7 @@ three times the specification's 1.5% sigma from the mean of the four, or, at tt,
 
 .. include:: model_mc_results.rst
 
-The table comes from ``make model-mc`` at commit 4d3c786 (model bench on the schematic
+The table comes from ``make model-mc`` at commit 7980dcc (model bench on the schematic
 blocks, then 100,000 draws a corner). No draw leaves an output more than 4.5% from the
 mean of the four. The core's own mismatch moves all four outputs together by about
 2.9% sigma at tt, so 14,086 of the 100,000 draws at tt (14%) put an output more than 5%

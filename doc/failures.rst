@@ -103,7 +103,43 @@ spelling of the checkout to it.
 With the droop recovering inside the window, the source current at ss_cold stepped
 when the supply returned, which sets the 16 us wake-up there. *Fix:* none needed
 against the limit; the bench keeps the recovery after the bypass opening so the step
-is judged.
+is judged. Attempts to mend the step follow in the next note.
+
+**A 0.1 V supply edge took the outputs out of their 1% band.**
+On the extracted core at ss_cold the source leaves the band at the supply's return from
+the droop, 16.01 us after the release (+1.14% at the edge), and with the bypass open a
+falling edge takes the sinks to -1.13% and the source to -1.42% (a bench of the macro
+with the bypass open and both edges). Probes showed the path: during the 100 ns edge
+the core's P copies lag VDDA, the N cascode bias ibias moves by -12 mV (through xp5 and
+the overlap of the cascodes above it) and the P cascode bias vcpa lags VDDA by 17 mV
+(vgn_ref's -5 mV, amplified about 2.5 times by its feed), for about 150 ns; the filtered
+gate lines move by 0.15 mV or less. The outputs' own capacitance adds an immediate
+0.4 to 0.5%. Attempts, all toward the stretch row wakeup_fast:
+
+1. 5 pF on ibias mended the sinks but delayed core_ok by 0.27 us at tt, past the
+   first clock edge, a cycle more of wake-up (schematic). Rejected.
+2. Feeding the P bias's N device from the filtered vgn coupled VDDA into that line,
+   with a lasting -0.2% on the sinks after each edge (schematic, ss_cold). Rejected.
+3. The output cascodes alone took their gates through 300 kOhm of res_xhigh_po (four
+   10 um bars) into 2 pF of MOS capacitance, to VSS for the sinks and to VDDA for the
+   source, the other loads of both bias lines staying on the unfiltered lines. Drawn
+   beside the array in 850 um2 that was empty (commit 25beef7, DRC and LVS clean), it
+   kept every output within 1% through both edges at all three corners on the
+   schematic; on the extracted core the wake-up at ss_cold fell from 16.01 to 11.22 us,
+   set by the bypass opening, and noise at 10 kHz rose by 0.01 pA/rtHz. But the new
+   res_xhigh_po bars sit in the array, which every bench simulates, and benches that
+   take a Newton operating point stopped on them: the margins bench at ff_cold_lo,
+   -40 C, 1.98 V (unit test of the crossings) and the model's block runs at ss_cold,
+   each with "out of range for sqrt" in gmin stepping. *Reverted* (commit 7980dcc).
+   *Next:* a filter resistor that is not res_xhigh_po (res_high_po at about 350 um of
+   0.35 um bars, or a long-channel MOS resistor), or those benches' operating points
+   taken by pseudo-transient as the others are.
+
+**A via on the same net passed the layout script's clash check.**
+The first drawing of the split cascode gate bars of attempt 3 above failed DRC (met1 spacing under
+0.14 um, 2 KLayout and 6 Magic errors in xbnd): a new ibias via sat 0.105 um from the
+bias device's own strip-to-gate tie. Both shapes are ibias, and the script's clash
+check compares only different nets. *Fix:* the via sits at the middle of the gate pad.
 
 **The datasheet's sweeps read low at their first points.**
 Newton misses every dc point of the extracted core, even in 1 mV steps, so each point

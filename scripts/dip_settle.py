@@ -83,7 +83,7 @@ def measure(dip_path, settled_path):
     if worst_end > BAND:
         recover = tail
         exits = {name: time[-1] for name in outputs}
-        progress(f"not settled within the record: t_recover_us is a lower bound")
+        progress("not settled within the record: t_recover_us is a lower bound")
     else:
         exits = {}
         for name in outputs:

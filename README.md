@@ -58,12 +58,13 @@ headroom: it passes as VDDA rises through 1.50 to 1.53 V and drops out below 1.3
 
 The figures below come from the extracted layout of invela_core (Magic extraction with
 capacitance, kit models) in `signoff run signoff/invela.toml` and `signoff run
-signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit d6af49d with
-an empty HOME (earlier runs of commits d1fdbfd and f254b71 gave the same figures; the
-commit after d6af49d changes only this page). Each is the
+signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit 7980dcc with
+an empty HOME (the run of commit b2c2481 gave the same figures). Each is the
 worst of the three corners tt, ss_cold and ff_hot unless the row says otherwise. The
 bypass rows come from the filter bench, which simulates the noise_filter schematic
-alone, and the logic rows from the RTL and the routed sequencer.
+alone, the model's rows from its block runs (schematics) against the extracted macro,
+and the logic rows from the RTL and the routed sequencer. The datasheet has every
+figure's minimum, typical and maximum.
 
 | Row | What it measures | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|---|
@@ -152,9 +153,10 @@ LVS and its own noise row):
     make test
 
 `.ci/run` installs what the tests need and calls `make test`. On 8 cores a clean-clone
-run with an empty HOME took 2318 s, about 39 minutes (commit d6af49d): 149 s of unit
+run with an empty HOME took 2056 s, about 34 minutes (commit 7980dcc): 143 s of unit
 tests, then both configurations at once, where the extracted start-up ramps (about 25
-minutes a corner with every core busy) set the time.
+minutes a corner with every core busy) set the time. The noise bench now takes seconds
+a corner, and the model bench about a minute.
 
 Run the shortest benches at the sixteen crossing corners, outside CI (about 20 minutes
 on 8 cores on the schematic); the results are in `doc/crossings.rst`:
