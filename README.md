@@ -139,8 +139,9 @@ with KLayout's Python module (`$PYTHON_EXE`).
 
 You need `signoff`, the project's sign-off command, on your PATH, together with
 ngspice, Icarus Verilog, Yosys, OpenROAD, Magic and the SKY130 kit under `$PDK_ROOT`.
-Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; this release ends
-in `SIGNOFF OPEN`, because the rows in `signoff/pending` are still open.
+Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; both
+configurations now end in `SIGNOFF PASS`. The two stretch rows, which gate nothing, are
+still unmet and stay listed in `signoff/pending` with their reasons.
 
 Run the main job, the typical wake-up and noise benches, which print their figures:
 
