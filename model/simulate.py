@@ -130,25 +130,32 @@ def spectrum(path):
     return freq, density ** 2
 
 
+def write_nodesets(pairs, target, source):
+    """Write (node, value text) pairs as .nodeset lines; a garbled value or few nodes fail."""
+    lines = []
+    for node, field in pairs:
+        try:
+            value = float(field)
+        except ValueError:
+            raise SimError(f"{source}: {node} is not a number ({field.strip()})") from None
+        lines.append(f"+ v({node})={value:.10g}")
+    if len(lines) < 10:
+        raise SimError(f"{source}: only {len(lines)} nodes")
+    with open(target, "w", encoding="ascii") as handle:
+        handle.write(".nodeset\n" + "\n".join(lines) + "\n")
+    return len(lines)
+
+
 def nodesets(nodes_path, target, prefix="xdut."):
     """Turn an op's 'print all' into .nodeset lines for the macro's nodes."""
-    lines = []
+    pairs = []
     with open(nodes_path, encoding="ascii", errors="replace") as handle:
         for line in handle:
             name, sep, value = line.partition("=")
             name = name.strip()
-            if not sep or "#" in name or not name.startswith(prefix):
-                continue
-            try:
-                number = float(value)
-            except ValueError:
-                raise SimError(f"{nodes_path}: {name} is not a number") from None
-            lines.append(f"+ v({name})={number:.10g}")
-    if len(lines) < 10:
-        raise SimError(f"{nodes_path}: only {len(lines)} macro nodes")
-    with open(target, "w", encoding="ascii") as handle:
-        handle.write(".nodeset\n" + "\n".join(lines) + "\n")
-    return len(lines)
+            if sep and "#" not in name and name.startswith(prefix):
+                pairs.append((name, value))
+    return write_nodesets(pairs, target, nodes_path)
 
 
 def nodesets_from_trace(trace_path, target):
@@ -162,18 +169,9 @@ def nodesets_from_trace(trace_path, target):
     names, last = rows[0], rows[-1]
     if len(last) != len(names):
         raise SimError(f"{trace_path}: the last row has {len(last)} fields for {len(names)} names")
-    lines = []
+    pairs = []
     for name, field in zip(names[1:], last[1:]):
         if "#" in name or not name.startswith("v(") and "(" in name:
             continue
-        node = name[2:-1] if name.startswith("v(") else name
-        try:
-            value = float(field)
-        except ValueError:
-            raise SimError(f"{trace_path}: {name} is not a number ({field})") from None
-        lines.append(f"+ v({node})={value:.10g}")
-    if len(lines) < 10:
-        raise SimError(f"{trace_path}: only {len(lines)} nodes")
-    with open(target, "w", encoding="ascii") as handle:
-        handle.write(".nodeset\n" + "\n".join(lines) + "\n")
-    return len(lines)
+        pairs.append((name[2:-1] if name.startswith("v(") else name, field))
+    return write_nodesets(pairs, target, trace_path)

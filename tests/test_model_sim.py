@@ -173,3 +173,16 @@ def test_a_supply_edge_beyond_the_band_sets_the_wake_up():
     figures, _, _ = bench.evaluate(params)
     print(f"model_sim: wake-up {figures['wake_us']:.2f} us with a 1.2% edge")
     assert figures["wake_us"] == pytest.approx(bench.SUPPLY_RETURN_S * 1e6)
+
+
+def test_nodesets_read_an_op_and_fail_when_garbled(tmp_path):
+    nodes = "".join(f"xdut.n{i} = {0.1 * i}\n" for i in range(12)) + "vsup#branch = 1e-5\nother = 3\n"
+    path = write(tmp_path / "nodes.txt", nodes)
+    target = str(tmp_path / "nodeset.inc")
+    assert sim.nodesets(path, target) == 12
+    with open(target, encoding="ascii") as handle:
+        assert "+ v(xdut.n3)=0.3" in handle.read()
+    with pytest.raises(sim.SimError):
+        sim.nodesets(write(tmp_path / "bad.txt", nodes.replace("= 0.3", "= 0.3x")), target)
+    with pytest.raises(sim.SimError):
+        sim.nodesets(write(tmp_path / "few.txt", "xdut.a = 1\n"), target)
