@@ -154,8 +154,8 @@ LVS and its own noise row):
     make test
 
 `.ci/run` installs what the tests need and calls `make test`. On 8 cores a clean-clone
-run with an empty HOME took 2056 s, about 34 minutes (commit 7980dcc), and 2243 s for
-the last code commit, 0a3d0fa, with the same figures (185 unit tests, both
+run with an empty HOME took 2056 s, about 34 minutes (commit 7980dcc), 2243 s for commit
+0a3d0fa, and 2309 s for the last code commit, 83c8c18, each with the same figures (186 unit tests in the last, both
 configurations SIGNOFF PASS, the stretch rows printed as unmet): about 2 minutes of unit
 tests, then both configurations at once, where the extracted start-up ramps (about 25
 minutes a corner with every core busy) set the time. The noise bench now takes seconds
