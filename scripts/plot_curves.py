@@ -15,8 +15,10 @@ import numpy as np  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from PIL import Image  # noqa: E402
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wake_settle import SettleError, read_table  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from simulation import SimError  # noqa: E402
+from simulation.ngspice import check_log as check_ngspice_log  # noqa: E402
+from simulation.tables import read_table  # noqa: E402
 
 SINKS = ["out_sink0", "out_sink1", "out_sink2"]
 SOURCE = "out_source"
@@ -35,7 +37,6 @@ SWEEPS = {
     "sink2": ("compliance_sink2.dat", "pin_v", ["out_sink2"], (0.0, 1.6)),
     "source": ("compliance_source.dat", "pad_v", ["pin_v", SOURCE], (0.0, 1.6)),
 }
-ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b")
 EXTRACTED = re.compile(r"^\* invela_core, extracted by Magic$", re.M)
 CORNER_COLOURS = {"ss_cold": "tab:blue", "tt": "tab:green", "ff_hot": "tab:red"}
 OTHER_COLOURS = ["tab:purple", "tab:orange", "tab:brown", "tab:cyan", "tab:olive"]
@@ -52,14 +53,9 @@ def progress(text):
 def read_sweep(path, scale, columns, span):
     """Read one sweep file: its columns by name, with the scale first and in order."""
     try:
-        names, data = read_table(path)
-    except SettleError as error:
+        names, data = read_table(path, scale=scale, required=columns)
+    except SimError as error:
         raise CurveError(str(error)) from None
-    if names[0] != scale:
-        raise CurveError(f"{path}: first column is {names[0]}, not {scale}")
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise CurveError(f"{path}: no column {', '.join(missing)}")
     if len(data) < MIN_POINTS:
         raise CurveError(f"{path}: {len(data)} points, at least {MIN_POINTS} needed")
     values = {name: data[:, index] for index, name in enumerate(names)}
@@ -94,10 +90,10 @@ def check_log(path):
     """Refuse a run whose ngspice log holds an error line, which voids it."""
     if not path.is_file():
         return
-    with open(path, encoding="ascii", errors="replace") as handle:
-        for number, line in enumerate(handle, 1):
-            if ERROR_LINE.match(line):
-                raise CurveError(f"{path}: line {number} is an ngspice error, which voids the run: {line.strip()}")
+    try:
+        check_ngspice_log(path.read_text(encoding="ascii", errors="replace"), path)
+    except SimError as error:
+        raise CurveError(str(error)) from None
 
 
 def netlist_of(run):

@@ -16,8 +16,9 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from model.simulate import SimError, figures  # noqa: E402
-from plot_curves import ERROR_LINE, CurveError, netlist_of, one_netlist, save_png  # noqa: E402
+from plot_curves import CurveError, netlist_of, one_netlist, save_png  # noqa: E402
+from simulation import SimError  # noqa: E402
+from simulation.ngspice import check_log, figures  # noqa: E402
 
 OUTPUTS = ["sink0", "sink1", "sink2", "source"]
 FIGURES = [f"dev_{name}_pct" for name in OUTPUTS]
@@ -39,12 +40,10 @@ def read_log(path):
     if not path.is_file():
         raise MismatchError(f"{path}: missing")
     text = path.read_text(encoding="ascii", errors="replace")
-    for number, line in enumerate(text.splitlines(), 1):
-        if ERROR_LINE.match(line):
-            raise MismatchError(f"{path}: line {number} is an ngspice error, which voids the run: {line.strip()}")
 
-    # read each deviation once
+    # read each deviation once, from a run without an ngspice error
     try:
+        check_log(text, path)
         found = figures(text, FIGURES, path)
     except SimError as error:
         raise MismatchError(str(error)) from None

@@ -4,76 +4,35 @@
 import argparse
 import math
 import os
-import re
 import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from simulation import SimError  # noqa: E402
+from simulation.tables import read_table  # noqa: E402
+
 BAND = 0.01
 MIN_ROWS = 10
 PREFIX = "out_"
-NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-NOT_FINITE = re.compile(r"[+-]?(nan|inf|infinity)", re.IGNORECASE)
 
-
-class SettleError(Exception):
-    pass
+# The settling scripts' failures are the shared reader's
+SettleError = SimError
 
 
 def progress(text):
     print(f"wake_settle: {text}", flush=True)
 
 
-def read_table(path):
-    """Read one ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    if not os.path.isfile(path):
-        raise SettleError(f"{path}: missing")
-    with open(path, encoding="ascii", errors="replace") as handle:
-        lines = [(number, line.split()) for number, line in enumerate(handle, 1) if line.strip()]
-    if not lines:
-        raise SettleError(f"{path}: empty")
-
-    # read the vector names
-    _, names = lines[0]
-    for name in names:
-        if NUMBER.fullmatch(name) or NOT_FINITE.fullmatch(name):
-            raise SettleError(f"{path}: first line holds a number ({name}), not vector names;"
-                              " write it with 'set wr_vecnames'")
-    repeated = sorted({name for name in names if names.count(name) > 1})
-    if repeated:
-        raise SettleError(f"{path}: repeated column {', '.join(repeated)}")
-
-    # read the rows of numbers
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(names):
-            raise SettleError(f"{path}: line {number} has {len(fields)} fields,"
-                              f" the header names {len(names)}")
-        for name, field in zip(names, fields):
-            if NOT_FINITE.fullmatch(field):
-                raise SettleError(f"{path}: line {number}, column {name} is {field}")
-            if not NUMBER.fullmatch(field):
-                raise SettleError(f"{path}: line {number}, column {name} is not a number ({field!r})")
-        rows.append([float(field) for field in fields])
-    if not rows:
-        raise SettleError(f"{path}: no rows of numbers")
-    return names, np.array(rows)
-
-
 def read_trace(path, required):
     """Read a transient's wrdata file: its columns by name and its output columns."""
-    names, data = read_table(path)
+    names, data = read_table(path, required=("time",) + tuple(required))
     if len(data) < MIN_ROWS:
         raise SettleError(f"{path}: {len(data)} rows, at least {MIN_ROWS} needed")
-    for name in ("time",) + tuple(required):
-        if name not in names:
-            raise SettleError(f"{path}: no column {name}")
     outputs = [name for name in names if name.startswith(PREFIX)]
     if not outputs:
         raise SettleError(f"{path}: no {PREFIX}* columns")
     columns = {name: data[:, index] for index, name in enumerate(names)}
-    if np.any(np.diff(columns["time"]) < 0):
-        raise SettleError(f"{path}: time runs backwards")
     return columns, outputs
 
 
