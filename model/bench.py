@@ -17,11 +17,9 @@ import numpy as np
 
 from model import equations as eq
 from model import simulate as sim
+from simulation import SimError, ngspice, noise, tables
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "scripts"))
-import noise_bench  # noqa: E402
-
-OUTPUTS = ("sink0", "sink1", "sink2", "source")
+OUTPUTS = noise.OUTPUTS
 LINE_OF = {"sink0": "n", "sink1": "n", "sink2": "n", "source": "p"}
 SPOTS = {"1k": 1e3, "10k": 1e4}
 RMS_LOW, RMS_HIGH = 1.0, 1e6
@@ -47,7 +45,7 @@ SEQUENCER = os.path.join("rtl", "wake_sequencer.sv")
 def env(name):
     value = os.environ.get(name)
     if not value:
-        raise sim.SimError(f"{name} is not set; run through signoff's command bench")
+        raise SimError(f"{name} is not set; run through signoff's command bench")
     return value
 
 
@@ -55,7 +53,7 @@ def sequencer_count(path=SEQUENCER):
     with open(path, encoding="ascii") as handle:
         match = re.search(r"parameter\s+int\s+COUNT\s*=\s*(\d+)", handle.read())
     if not match:
-        raise sim.SimError(f"{path}: no COUNT parameter")
+        raise SimError(f"{path}: no COUNT parameter")
     return int(match.group(1))
 
 
@@ -78,41 +76,41 @@ def blocks(corner, header, name, op_only=False):
         "HEADER": header, "NETLIST": corner.netlist, "NODESET": corner.path("nodeset_blocks.inc"),
         "VDD_LO": f"{corner.vdd - 0.02:.4f}", "VDD_HI": f"{corner.vdd + 0.02:.4f}",
         "VDD_HALF": f"{corner.vdd / 2:.4f}"}, op_only)
-    text = sim.run(deck, corner.folder, "model blocks done" if not op_only else "i_source_a")
+    text = ngspice.run(deck, corner.folder, "model blocks done" if not op_only else "i_source_a")
     names = ["line_n_v", "drop_p_v"] + [f"i_{out}_a" for out in OUTPUTS]
     if not op_only:
         names += ["di_sink0_dv", "di_source_dv", "i_held_sink0_a", "i_held_source_a",
                   "edge_sink0_pct", "edge_source_pct"]
         names += [f"gm_{out}_s" for out in OUTPUTS]
-    found = sim.figures(text, names, deck)
+    found = ngspice.figures(text, names, deck)
     for out in OUTPUTS:
         if found[f"i_{out}_a"] < MIN_CURRENT_A:
-            raise sim.SimError(f"{deck}: {out} carries {found[f'i_{out}_a']:.3g} A, the core is not running")
+            raise SimError(f"{deck}: {out} carries {found[f'i_{out}_a']:.3g} A, the core is not running")
     return found
 
 
 def startup(corner, header):
     deck = sim.write_deck("startup.sp", corner.path("startup.sp"), {
         "HEADER": header, "NETLIST": corner.netlist, "VDD_HALF": f"{corner.vdd / 2:.4f}"})
-    text = sim.run(deck, corner.folder, "model startup done")
-    sim.nodesets_from_trace(corner.path("nodes_end.dat"), corner.path("nodeset_blocks.inc"))
-    return sim.figures(text, ["t_ok_s"], deck)["t_ok_s"] - ENABLE_S
+    text = ngspice.run(deck, corner.folder, "model startup done")
+    ngspice.nodesets_from_trace(corner.path("nodes_end.dat"), corner.path("nodeset_blocks.inc"))
+    return ngspice.figures(text, ["t_ok_s"], deck)["t_ok_s"] - ENABLE_S
 
 
 def filters(corner, header, name, line_n, drop_p, op_only=False):
     deck = sim.write_deck("filter.sp", corner.path(f"{name}.sp"), {
         "HEADER": header, "NETLIST": corner.netlist, "LINE_N": f"{line_n:.6f}",
         "DROP_P": f"{drop_p:.6f}", "VDD": f"{corner.vdd:.4f}"}, op_only)
-    text = sim.run(deck, corner.folder, "model filter done" if not op_only else "cf_p_f")
+    text = ngspice.run(deck, corner.folder, "model filter done" if not op_only else "cf_p_f")
     names = ["rf_n_ohm", "cf_n_f", "rf_p_ohm", "cf_p_f"]
     if not op_only:
         names += ["ron_n_ohm", "ron_p_ohm"]
-    return sim.figures(text, names, deck)
+    return ngspice.figures(text, names, deck)
 
 
 def macro(corner):
     """The whole macro's noise, measured as the noise bench measures it."""
-    return noise_bench.measure(corner.folder, corner.header, corner.netlist)
+    return noise.measure(corner.folder, corner.header, corner.netlist)
 
 
 def simulate(corner):
@@ -127,14 +125,14 @@ def simulate(corner):
     params["blocks"] = main
     params["line_psd"] = {}
     for line in ("n", "p"):
-        freq, psd = sim.spectrum(corner.path(f"line_{line}.dat"))
+        freq, psd = tables.spectrum(corner.path(f"line_{line}.dat"))
         params["line_psd"][line] = psd.tolist()
     params["freq"] = freq.tolist()
     params["stage_psd"] = {}
     for out in OUTPUTS:
-        freq_stage, psd = sim.spectrum(corner.path(f"stage_{out}.dat"))
+        freq_stage, psd = tables.spectrum(corner.path(f"stage_{out}.dat"))
         if not np.allclose(freq_stage, freq, rtol=1e-9):
-            raise sim.SimError(f"stage_{out}.dat: its frequencies differ from the line spectra's")
+            raise SimError(f"stage_{out}.dat: its frequencies differ from the line spectra's")
         params["stage_psd"][out] = psd.tolist()
 
     # Temperature slopes: separate runs, since a dc sweep of temp misreads this kit
@@ -156,7 +154,7 @@ def simulate(corner):
         samples.append([run[f"i_{out}_a"] for out in OUTPUTS])
     samples = np.array(samples)
     if np.allclose(samples, samples[0], rtol=1e-9):
-        raise sim.SimError("every mismatch seed gave the same currents: mismatch was not applied")
+        raise SimError("every mismatch seed gave the same currents: mismatch was not applied")
     params["mismatch_samples"] = samples.tolist()
 
     # Filters at the corner and at the kit's nominal temperature
@@ -172,7 +170,7 @@ def simulate(corner):
     params["macro_psd"] = {}
     for out, (freq_macro, psd) in spectra.items():
         if not np.allclose(freq_macro, freq, rtol=1e-9):
-            raise sim.SimError(f"macro_{out}.dat: its frequencies differ from the block spectra's")
+            raise SimError(f"macro_{out}.dat: its frequencies differ from the block spectra's")
         params["macro_psd"][out] = psd.tolist()
     params["sequencer_count"] = sequencer_count()
     return params
@@ -320,6 +318,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, eq.ModelError, OSError) as error:
+    except (SimError, eq.ModelError, OSError) as error:
         print(f"model: failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -1,7 +1,5 @@
 # Model simulation results: missing or garbled ones fail
 
-import shutil
-
 import numpy as np
 import pytest
 
@@ -14,51 +12,6 @@ def write(path, text):
     with open(path, "w", encoding="ascii") as handle:
         handle.write(text)
     return str(path)
-
-
-def test_figures_read_each_name_once():
-    text = "line_n_v = 7.085e-01\nnoise: ignored\ni_sink0_a = 1.0099E-05\n"
-    print("model_sim: two figures read from a log")
-    assert sim.figures(text, ["line_n_v", "i_sink0_a"], "log") == {"line_n_v": 0.7085, "i_sink0_a": 1.0099e-05}
-
-
-@pytest.mark.parametrize("text", [
-    "line_n_v = 0.7\n",                          # one missing
-    "line_n_v = 0.7\ni_sink0_a = 1e-5x\n",       # garbled number
-    "line_n_v = 0.7\ni_sink0_a = nan\n",         # not finite
-    "line_n_v = 0.7\ni_sink0_a = 1_0\n",         # Python's float takes it, ngspice never prints it
-    "line_n_v = 0.7\nline_n_v = 0.7\ni_sink0_a = 1e-5\n",  # printed twice
-])
-def test_figures_fail_on_missing_or_garbled(text):
-    with pytest.raises(sim.SimError):
-        sim.figures(text, ["line_n_v", "i_sink0_a"], "log")
-
-
-def test_spectrum_reads_and_squares(tmp_path):
-    path = write(tmp_path / "s.dat", "frequency onoise_spectrum\n1 2e-12\n10 1e-12\n100 5e-13\n")
-    freq, psd = sim.spectrum(path)
-    assert freq.tolist() == [1, 10, 100]
-    assert psd == pytest.approx([4e-24, 1e-24, 2.5e-25])
-
-
-@pytest.mark.parametrize("body", [
-    "",                                                      # empty
-    "1 2e-12\n10 1e-12\n100 5e-13\n",                        # no names
-    "frequency onoise_spectrum\n1 2e-12\n10 garbled\n100 5e-13\n",
-    "frequency onoise_spectrum\n1 2e-12\n10 1e-12 3\n100 5e-13\n",
-    "frequency onoise_spectrum\n1 2e-12\n10 -1e-12\n100 5e-13\n",
-    "frequency onoise_spectrum\n10 2e-12\n1 1e-12\n100 5e-13\n",
-    "frequency onoise_spectrum\n1 2e-12\n10 nan\n100 5e-13\n",
-])
-def test_spectrum_fails_on_garbled(tmp_path, body):
-    path = write(tmp_path / "s.dat", body)
-    with pytest.raises(sim.SimError):
-        sim.spectrum(path)
-
-
-def test_spectrum_fails_when_missing(tmp_path):
-    with pytest.raises(sim.SimError):
-        sim.spectrum(str(tmp_path / "none.dat"))
 
 
 def test_header_needs_its_lines(tmp_path):
@@ -76,22 +29,6 @@ def test_header_needs_its_lines(tmp_path):
 def test_deck_fields_must_all_be_filled(tmp_path):
     with pytest.raises(sim.SimError):
         sim.write_deck("filter.sp", str(tmp_path / "f.sp"), {"HEADER": "h", "NETLIST": "n"})
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_an_ngspice_error_fails_the_run(tmp_path):
-    deck = write(tmp_path / "bad.sp", "* bad deck\nx1 a 0 nosuchcell\nv1 a 0 1\n.control\nop\n"
-                 "echo \"model bad done\"\n.endc\n.end\n")
-    print("model_sim: an unknown subcircuit must fail the run")
-    with pytest.raises(sim.SimError):
-        sim.run(deck, str(tmp_path), "model bad done")
-
-
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
-def test_a_run_that_stops_early_fails(tmp_path):
-    deck = write(tmp_path / "short.sp", "* short deck\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(sim.SimError):
-        sim.run(deck, str(tmp_path), "model short done")
 
 
 def synthetic_params():
@@ -173,16 +110,3 @@ def test_a_supply_edge_beyond_the_band_sets_the_wake_up():
     figures, _, _ = bench.evaluate(params)
     print(f"model_sim: wake-up {figures['wake_us']:.2f} us with a 1.2% edge")
     assert figures["wake_us"] == pytest.approx(bench.SUPPLY_RETURN_S * 1e6)
-
-
-def test_nodesets_read_an_op_and_fail_when_garbled(tmp_path):
-    nodes = "".join(f"xdut.n{i} = {0.1 * i}\n" for i in range(12)) + "vsup#branch = 1e-5\nother = 3\n"
-    path = write(tmp_path / "nodes.txt", nodes)
-    target = str(tmp_path / "nodeset.inc")
-    assert sim.nodesets(path, target) == 12
-    with open(target, encoding="ascii") as handle:
-        assert "+ v(xdut.n3)=0.3" in handle.read()
-    with pytest.raises(sim.SimError):
-        sim.nodesets(write(tmp_path / "bad.txt", nodes.replace("= 0.3", "= 0.3x")), target)
-    with pytest.raises(sim.SimError):
-        sim.nodesets(write(tmp_path / "few.txt", "xdut.a = 1\n"), target)
