@@ -9,7 +9,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from sim_figures import parse_figures
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sim_figures import parse_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tests/cases/crossings.toml"

@@ -33,3 +33,12 @@ def test_strict_refuses_what_is_not_a_number():
         parse_figures(PRINTED, "noise")
     with pytest.raises(ValueError, match="unparsed figure"):
         parse_figures(PRINTED, "dc")
+
+
+def test_an_ngspice_error_voids_a_run_with_figures():
+    text = "noise ff_hot: in_10k_pa=4.1, ngspice: Error: no such vector out_sink3\nnoise tt: in_10k_pa=3.3\n"
+    runs = parse_figures(text, "noise", strict=False)
+    print(f"noise runs: {runs}")
+    assert runs == {"tt": {"in_10k_pa": 3.3}}
+    with pytest.raises(ValueError, match="ngspice error"):
+        parse_figures(text, "noise")
