@@ -36,51 +36,40 @@ xhnc vgr ibias hnd VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.0
 xhnu hnd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
 
 * Replica P feed on vgr and ibias, sinking from a P diode
-* The margin resistor drops about 0.45 V at tt, of which 0.08 V stands for the P diode's
-* degeneration, so the replica's cascode leaves saturation while the array's P feed still
-* has headroom. Its drop is a multiple of the core's I R_core, so it holds over process.
+* The margin resistor drops about 0.19 V at tt. Its drop is a multiple of the core's
+* I R_core, so the replica leaves saturation a fixed step above the array's P feed over
+* process. It puts the pass at or under 1.47 V at every corner and crossing, clear of
+* the 1.52 V droop floor, and as high as that allows at -40 C, where the bypass opens
+* in a slow ramp once the P line has settled.
 xhfc hn ibias hfd VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
 xhfu hfd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
-* 329 kOhm in 28 bars as drawn, each shortened for its heads
-xrmargin1 hg hm1 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin2 hm1 hm2 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin3 hm2 hm3 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin4 hm3 hm4 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin5 hm4 hm5 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin6 hm5 hm6 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin7 hm6 hm7 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin8 hm7 hm8 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin9 hm8 hm9 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin10 hm9 hm10 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin11 hm10 hm11 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin12 hm11 hm12 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin13 hm12 hm13 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin14 hm13 hm14 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin15 hm14 hm15 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin16 hm15 hm16 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin17 hm16 hm17 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin18 hm17 hm18 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin19 hm18 hm19 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin20 hm19 hm20 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin21 hm20 hm21 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin22 hm21 hm22 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin23 hm22 hm23 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin24 hm23 hm24 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin25 hm24 hm25 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin26 hm25 hm26 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin27 hm26 hm27 VSS sky130_fd_pr__res_high_po_0p35 l=10.853
-xrmargin28 hm27 hn VSS sky130_fd_pr__res_high_po_0p35 l=10.853
+* 146 kOhm in 16 bars as drawn, each shortened for its heads
+xrmargin1 hg hm1 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin2 hm1 hm2 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin3 hm2 hm3 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin4 hm3 hm4 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin5 hm4 hm5 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin6 hm5 hm6 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin7 hm6 hm7 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin8 hm7 hm8 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin9 hm8 hm9 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin10 hm9 hm10 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin11 hm10 hm11 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin12 hm11 hm12 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin13 hm12 hm13 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin14 hm13 hm14 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin15 hm14 hm15 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
+xrmargin16 hm15 hn VSS sky130_fd_pr__res_high_po_0p35 l=8.23
 xhpd hg hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
-* Comparator: the replica's current against a core copy on vbn
-* Pull-ups of 1.25 and, once through, 0.14 times the replica's current: it must reach
-* 0.8 of the core's share to pass and fall under 0.72 of it to drop out. That is VDDA
-* rising through 1.50 to 1.53 V and falling through 1.37 to 1.41 V over the corners,
-* clear of the 1.52 V droop floor.
+* Comparator: the replica's current against a replica feed with full headroom
+* Both sink on vgr at the same size, so the ratio is one wherever the headroom is full,
+* whatever the corner. Pull-ups of 1.25 and, once through, 0.056 times the replica's
+* current: it passes at 0.8 of the full current and drops out under 0.77.
 xhcu hd hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=9.4 l=2 ad=2.73 as=2.73 pd=19.38 ps=19.38
-xhch hh hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.05 l=2 ad=0.3 as=0.3 pd=2.98 ps=2.98
+xhch hh hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhcs hd hdb hh VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhcd hd vbn VSS VSS sky130_fd_pr__nfet_01v8 w=6.25 l=1 ad=1.81 as=1.81 pd=13.08 ps=13.08
+xhcd hd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
 
 * Comparator output, held low in power-down
 xhoff hd enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

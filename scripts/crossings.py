@@ -14,7 +14,7 @@ from sim_figures import parse_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "tests/cases/crossings.toml"
-BENCHES = ["dc", "margins", "gm", "supply", "noise", "pd", "wake", "dip"]
+BENCHES = ["dc", "margins", "gm", "supply", "noise", "pd", "wake", "dip", "thresholds"]
 
 # Benches that probe devices, which an extracted netlist renumbers, and their sweeps
 SCHEMATIC_ONLY = {"margins": ["--at", "temp=-40,105", "--at", "vdd=1.62,1.98"]}
@@ -30,6 +30,7 @@ SHOWN = {
     "wake": ["t_wake_us"],
     "dip": ["t_recover_us"],
     "startup": ["err_pct", "inject_na"],
+    "thresholds": ["pass_v", "dropout_v", "line_v", "line_p_v", "line_cp_v", "dropout_over_line_mv"],
 }
 
 ROW = re.compile(r"^row (?P<row>\S+), (?P<verdict>.*)$")
