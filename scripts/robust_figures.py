@@ -83,7 +83,8 @@ def kick(time, values, settled, start, stop, origin=None, band=BAND):
 
     Returns the signed peak deviation in %, the time outside the band in us, the time
     from origin (default start) to the last exit from the band in us (0 if never
-    outside), the charge of the deviation in fC and the deviation at stop in %.
+    outside), the charge of the deviation from settled in fC and the deviation at
+    stop in %.
     """
     check_window(time, start, stop, "kick")
     origin = start if origin is None else origin
@@ -103,14 +104,20 @@ def kick(time, values, settled, start, stop, origin=None, band=BAND):
         edge = np.copysign(band, relative[index])
         fraction = (relative[index] - edge) / (relative[index] - relative[index + 1])
         last = max(times[index] + fraction * (times[index + 1] - times[index]) - origin, 0.0)
-    charge = np.trapezoid(window - settled, times)
     return {
         "peak_pct": peak * 100,
         "out_us": time_outside(times, relative, band) * 1e6,
         "last_us": last * 1e6,
-        "charge_fc": charge * 1e15,
+        "charge_fc": charge_fc(time, values, settled, start, stop),
         "end_pct": relative[-1] * 100,
     }
+
+
+def charge_fc(time, values, settled, start, stop):
+    """The integral of the deviation from settled over [start, stop], in fC."""
+    check_window(time, start, stop, "charge")
+    times, window = clip(time, values, start, stop)
+    return np.trapezoid(window - settled, times) * 1e15
 
 
 def worst(figures, names):
