@@ -6,7 +6,7 @@ PYTHON ?= python3
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/wake_sequencer.vvp
 
-.PHONY: all cosim seq_bench run test signoff clean crossings layout layout-png model model-mc datasheet
+.PHONY: all cosim seq_bench run test signoff clean crossings layout layout-png model model-mc datasheet robustness
 
 all: cosim
 
@@ -49,6 +49,23 @@ signoff: cosim layout
 # (without --schematic the extracted core, several times longer)
 crossings: cosim layout
 	$(PYTHON) scripts/crossings.py --schematic doc/crossings_results.rst
+
+# Robustness benches on the extracted core at the three corners, outside CI, three
+# runs at once (the longest first), then the datasheet's robustness tables and supply-rejection plot
+ROBUST_BENCHES := kicks short vddd crosstalk psrr
+ROBUST_CORNERS := tt ss_cold ff_hot
+ROBUST_RUNS := $(foreach b,$(ROBUST_BENCHES),$(foreach c,$(ROBUST_CORNERS),robustness-$(b)-$(c)))
+ROBUST_NAME = make robustness at commit $(shell git describe --always --dirty), extracted invela_core
+
+.PHONY: $(ROBUST_RUNS)
+robustness: cosim layout
+	$(MAKE) -j3 $(ROBUST_RUNS)
+	$(PYTHON) scripts/robustness_results.py doc/robustness_results.rst build/robustness \
+	  --run "$(ROBUST_NAME)" --plot doc/psrr.png
+
+$(ROBUST_RUNS): robustness-%:
+	bench=$$(echo $* | cut -d- -f1); corner=$$(echo $* | cut -d- -f2); \
+	signoff sim tests/cases/robustness.toml $$bench --corner $$corner --out build/robustness/$${bench}_$$corner -j 1
 
 # Run the model bench at the three corners, outside CI (about a minute a corner)
 MODEL_CORNERS := tt ss_cold ff_hot
