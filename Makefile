@@ -55,7 +55,7 @@ crossings: cosim layout
 ROBUST_BENCHES := kicks short vddd crosstalk psrr
 ROBUST_CORNERS := tt ss_cold ff_hot
 ROBUST_RUNS := $(foreach b,$(ROBUST_BENCHES),$(foreach c,$(ROBUST_CORNERS),robustness-$(b)-$(c)))
-ROBUST_NAME = make robustness at commit $(shell git describe --always --dirty), extracted invela_core
+ROBUST_NAME := make robustness at commit $(shell git describe --always --dirty), extracted invela_core
 
 .PHONY: $(ROBUST_RUNS)
 robustness: cosim layout

@@ -99,6 +99,13 @@ def signed(value, digits=3):
     return text if text.startswith("-") or value == 0 else "+" + text
 
 
+def frequency(hertz):
+    for scale, unit in ((1e6, "MHz"), (1e3, "kHz"), (1.0, "Hz")):
+        if hertz >= scale:
+            return f"{fmt(hertz / scale)} {unit}"
+    return f"{fmt(hertz)} Hz"
+
+
 def table(title, header, rows):
     lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -126,7 +133,7 @@ def psrr_section(runs):
                 cells = [corner, label, f"{signed(low[1])} ({signed(pct, 2)} %/V)"]
                 cells += [fmt(max(found[f"{case}_{out}_{tag}_nav"] for out in group))
                           for tag in ("1khz", "100khz", "10mhz")]
-                cells.append(f"{fmt(found[f'{case}_{peak}_peak_nav'])} at {fmt(found[f'{case}_{peak}_peak_hz'] / 1e3)} kHz")
+                cells.append(f"{fmt(found[f'{case}_{peak}_peak_nav'])} at {frequency(found[f'{case}_{peak}_peak_hz'])}")
                 rows.append(cells)
         lines += table(f"Output current per volt of VDDA, nA/V, {title} (worst of the group)",
                        ["Corner", "Outputs", "10 Hz", "1 kHz", "100 kHz", "10 MHz", "Largest, 10 Hz to 10 MHz"], rows)
