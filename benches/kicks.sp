@@ -15,12 +15,12 @@ vidd supply vdda 0
 vddd vddd 0 {vddd}
 
 * Logic inputs through 1 kOhm
-* pd releases at 2 us, so the bypass opens about 12.2 us; rst_n falls at 17 us for 3 us,
-* which closes the bypass at once, and the count reopens it about 31 us. The record ends
-* 4 us later, past the trailing switch of each transition.
+* pd releases at 2 us, so the bypass opens about 12.3 us (13.3 us at ss_cold); rst_n falls
+* at 18 us for 3 us, which closes the bypass at once, and the count reopens it about
+* 31.3 us. The record ends over 4 us later, past the trailing switch of each transition.
 vpd pd_src 0 dc {vddd} pwl(0 {vddd} 2u {vddd} 2.1u 0)
 rpd pd_src pd 1k
-vrst rst_src 0 dc {vddd} pwl(0 {vddd} 17u {vddd} 17.01u 0 20u 0 20.01u {vddd})
+vrst rst_src 0 dc {vddd} pwl(0 {vddd} 18u {vddd} 18.01u 0 21u 0 21.01u {vddd})
 rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vddd} 0.25u 10n 10n 490n 1u)
 rclk clk_src clk 1k
@@ -33,7 +33,7 @@ save v(pd) v(byp) v(rst_n) i(v.xload.vs0) i(v.xload.vs1) i(v.xload.vs2) i(v.xloa
 * Operating point by pseudo-transient, in power-down
 optran 0 0 0 100n 20u 0
 * 2 ns steps resolve the kicks, which last tens of nanoseconds
-tran 2n 36u
+tran 2n 37u
 
 * Waveforms for the kick script
 let pd = v(pd)

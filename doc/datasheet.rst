@@ -355,6 +355,69 @@ model scales the stages' own noise with it); that means more degeneration, whose
 comes out of the outputs' headroom, and no circuit for it was tried. The stretch row
 therefore stays open (``signoff/pending``).
 
+Robustness
+----------
+
+Five benches look past the specification's rows: supply rejection, crosstalk between
+the outputs, one load shorted, VDDD absent, and the kicks of the bypass transitions.
+They set no limit. Where it helps, a figure is set against the 1% band of the wake-up
+row; otherwise it is only measured. Every run simulates the extracted invela_core
+(Magic extraction with capacitance, kit models) at the three locked corners. Each bench
+needs all three: ss_cold has the least headroom (VDDA 1.62 V), the slowest core and
+the bypass switch in weak inversion, ff_hot the largest transconductance and leakage,
+and tt is the typical part. You run them with ``make robustness``, outside CI (the
+configuration ``tests/cases/robustness.toml`` adds the benches to the macro's), three
+ngspice runs at once. It writes the tables below, ``robustness_results.rst``, and the
+plot. The tables name the commit that was run.
+
+.. list-table:: The robustness benches
+   :header-rows: 1
+
+   * - Bench
+     - What runs
+     - Figures
+   * - Supply rejection (``scripts/psrr_bench.py``)
+     - Two runs, as in the noise bench: the operating point with the bypass closed, then
+       Newton from those nodes with the bypass open and ``.ac`` with 1 V on VDDA, 10 Hz
+       to 10 MHz. Two macros run: one with each pin held by a fixed source to ground
+       (the sinks at VDDA - 0.85 V, the source at 0.71 V, as in the noise bench), which
+       gives the macro's own rejection, and one on the benches' loads, whose sink loads
+       hang on VDDA, so that the sinks' pins follow the supply
+     - each output's current change per volt of VDDA in nA/V (100 nA/V is 1%/V of
+       10 uA); at 10 Hz with its sign (+: rises with VDDA)
+   * - Crosstalk (``benches/crosstalk.sp``)
+     - bypass open; sink 0's pin held by a source that steps from 0.5 to 1.5 V with
+       10 ns edges and back 3 us later, inside the sinks' compliance at every corner;
+       the other outputs on their loads
+     - each other output's peak deviation and its deviation 50 ns and 1 us after each
+       edge, against its mean over the 0.5 us before the edge
+   * - One load shorted (``benches/short.sp``)
+     - two macros, bypass open: sink 0's pin pulled to 0 V in one, the source's to
+       VDDA in the other, each through a conductance that rises to 1 S in 10 ns. The
+       bypass closes 3 us later so that the filtered lines settle.
+     - the other outputs' peak, their change over the microsecond before the bypass
+       closes ("bypass open") and once the lines have settled, and the macro's own
+       VDDA current (the loads hang on the supply ahead of its sense)
+   * - VDDD absent (``benches/vddd.sp``)
+     - one macro runs with its bypass open and loses VDDD (100 ns fall); another gets
+       VDDA from 0 V in 1 us with VDDD at 0 V. pd and byp sit at 0 V, as their drivers
+       on VDDD leave them
+     - over the record's last microsecond: each supply's current, core_ok at the
+       VDDA side (and at its pin), byp at the filters, the outputs and the filtered
+       lines' distance from their references
+   * - Bypass transitions (``benches/kicks.sp``)
+     - the sequencer in the loop (Icarus through d_cosim), pd released at 2 us; the
+       bypass opens after the count, rst_n is held low for 3 us while running, which
+       closes it at once, and the count reopens it
+     - each output's peak against its mean over the microsecond before the
+       transition, time outside the 1% band and last exit from it, the charge of its
+       deviation up to 1.4 us (before the filter's trailing switch moves, 1.5 to 1.8 us
+       after), and the step that the trailing switch leaves
+
+.. include:: robustness_results.rst
+
+.. image:: psrr.png
+
 Layout
 ------
 
