@@ -13,7 +13,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from wake_settle import BAND, PREFIX, SettleError, read_table, read_trace  # noqa: E402,F401
+from wake_settle import BAND, PREFIX, SettleError, read_trace  # noqa: E402,F401
 
 
 def crossings(time, values, level):
