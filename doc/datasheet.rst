@@ -395,9 +395,11 @@ plot. The tables name the commit that was run.
      - two macros, bypass open: sink 0's pin pulled to 0 V in one, the source's to
        VDDA in the other, each through a conductance that rises to 1 S in 10 ns. The
        bypass closes 3 us later so that the filtered lines settle.
-     - the other outputs' peak, their change over the microsecond before the bypass
-       closes ("bypass open") and once the lines have settled, and the macro's own
-       VDDA current (the loads hang on the supply ahead of its sense)
+     - the other outputs' peak and their change over the microsecond before the
+       bypass closes ("bypass open"), both against their value before the short; their
+       change once the lines have settled, against their value with the bypass closed
+       before it first opened (opening it leaves a step of its own); and the macro's
+       own VDDA current (the loads hang on the supply ahead of its sense)
    * - VDDD absent (``benches/vddd.sp``)
      - one macro runs with its bypass open and loses VDDD (100 ns fall); another gets
        VDDA from 0 V in 1 us with VDDD at 0 V. pd and byp sit at 0 V, as their drivers

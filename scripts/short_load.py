@@ -4,10 +4,12 @@
 
 Two macros run side by side: in a, sink 0's pin is shorted to 0 V; in b, the source's
 pin to VDDA, both when `short` rises, with the bypass open. The bypass closes again
-later, so that the filtered lines settle. Each output's change is taken against its mean
-over the microsecond before the short, in %: "open" over the microsecond before the
-bypass closes, "settled" over the record's last microsecond; its peak is the largest
-deviation between the short and the bypass closing.
+later, so that the filtered lines settle. Each output's change is in %: "open", its
+mean over the microsecond before the bypass closes against its mean over the
+microsecond before the short; "settled", its mean over the record's last microsecond
+against its value with the bypass closed before it first opens, since opening the
+bypass leaves a step of its own. Its peak is the largest deviation from the value
+before the short, between the short and the bypass closing.
 """
 
 import os
@@ -24,6 +26,7 @@ CASES = {"a": ("sink0_short", "pin_a_sink0", "idd_a"),
 WINDOW = 1e-6
 GUARD = 50e-9
 MIN_AFTER = 2e-6
+MIN_CLOSED = 0.1e-6
 # a shorted pin must end within this of its target
 PIN_TOLERANCE = 0.02
 
@@ -58,6 +61,10 @@ def measure(path):
                               f" {'short' if 'closes' in what else 'closing'}, {MIN_AFTER * 1e6:g} us needed")
     progress(f"bypass closes at {close * 1e6:.4f} us")
     before = (start - WINDOW - GUARD, start - GUARD)
+    closed = (time[0], opened[0] - GUARD)
+    if closed[1] - closed[0] < MIN_CLOSED:
+        raise SettleError(f"the bypass opens {(opened[0] - time[0]) * 1e6:.3f} us into the record,"
+                          f" {(MIN_CLOSED + GUARD) * 1e6:g} us needed to take the closed value")
     windows = (("open", (close - WINDOW - GUARD, close - GUARD)), ("settled", (time[-1] - WINDOW, time[-1])))
     during = windows[1][1]
 
@@ -92,7 +99,8 @@ def measure(path):
             peak = deviation[np.argmax(np.abs(deviation))]
             figures.append((f"{label}_{output}_peak_pct", peak))
             for when, (low, high) in windows:
-                change = (mean(time, values, low, high, name) - settled) / abs(settled) * 100
+                reference = settled if when == "open" else mean(time, values, *closed, name)
+                change = (mean(time, values, low, high, name) - reference) / abs(reference) * 100
                 picked[f"{label}_{output}_{when}_pct"] = change
                 figures.append((f"{label}_{output}_{when}_pct", change))
             progress(f"{label}: {output} peak {peak:+.4f} %, open {picked[f'{label}_{output}_open_pct']:+.4f} %,"

@@ -89,6 +89,26 @@ def test_known_changes(tmp_path):
     check("worst_settled_pct", found["worst_settled_pct"], 0.1, 1e-3)
 
 
+def test_settled_against_the_closed_bypass(tmp_path):
+    # opening the bypass leaves -0.04% on a sink; the settled value is taken against the
+    # value before the opening, so the short's own settled change, +0.01%, remains
+    def stepped(time):
+        outputs = default_outputs(time)
+        opening = np.where((time > 0.2e-6) & (time < CLOSE + 0.5e-6), -4e-4, 0.0)
+        outputs["out_a_sink1"] = UNIT * (settling(time, -2.0, 0.01) + opening)
+        return outputs
+
+    write_case(tmp_path, stepped)
+    found = measured(tmp_path)
+    check("sink0_short_sink1_settled_pct", found["sink0_short_sink1_settled_pct"], 0.01, 1e-3)
+    check("sink0_short_sink1_open_pct", found["sink0_short_sink1_open_pct"], -2.0 / 0.9996, 1e-3)
+
+
+def test_bypass_open_from_the_start_fails(tmp_path):
+    write_case(tmp_path, byp=lambda time: VDD * (1 - ramp(time, 0.1e-6, 3e-9) + ramp(time, CLOSE, 3e-9)))
+    check_failure(run_script(SCRIPT, tmp_path), "closed value")
+
+
 def test_worst_in_both_orders(tmp_path):
     def b_worse(time):
         outputs = default_outputs(time)
