@@ -418,7 +418,37 @@ plot. The tables name the commit that was run.
 
 .. include:: robustness_results.rst
 
+The plot shows the held outputs' rejection from the same runs. Below the filter's
+corner (R_f C_f, about 200 Hz at tt) the lines follow the reference; above it C_f holds
+the N line to VSS and the P line to VDDA, and the change rises to a plateau. Above about
+1 MHz it grows with frequency, the displacement current of the outputs' own capacitance.
+
 .. image:: psrr.png
+
+What the runs show:
+
+- A step on one sink's pin reaches the others through the shared cascode bias and the
+  filtered lines for a few tens of nanoseconds; what lasts is the small share that C_f
+  holds on the lines.
+- A sink shorted to 0 V leaves its unit device out of saturation, and its gate charge
+  moves the shared filtered N line. With the bypass open C_f holds that step and R_f
+  C_f returns it only over milliseconds, so the other sinks stay off by about 2% that
+  long; core_ok stays high, so nothing closes the bypass. Once the lines settle the
+  change is a few thousandths of a percent. A source held at VDDA stops its own current
+  (the VDDA current falls by about its 10 uA) and leaves the sinks almost unchanged.
+- Without VDDD, the level shifters' supply-absent clear holds pd and byp low on the
+  VDDA side, so the core runs with its bypass open. Lost while running, VDDD takes
+  nothing from the outputs; core_ok's pin is left undriven and drifts. At a power-up
+  without VDDD the core starts, but the bypass never closes, so the lines charge only
+  through R_f: the outputs stay off through the record and need several R_f C_f
+  (milliseconds) to come up, which was not simulated.
+- The bypass's opening and reopening kick the outputs alike and its closing with the
+  opposite sign. The source's kick is the tallest and shortest; the sinks' charge is
+  mostly a slower part of a few hundred nanoseconds, common to the three sinks, as the
+  trailing switch bleeds the N line. The step that the trailing switch leaves decays
+  with R_f C_f. The wake-up row counts the opening's kick; a reset while running adds
+  the closing's and the reopening's, each back inside the 1% band within tens of
+  nanoseconds.
 
 Layout
 ------

@@ -202,21 +202,20 @@ def vddd_section(runs):
         rows = []
         for corner in CORNERS:
             found = runs[("vddd", corner)]
-            outputs = [found[f"{case}_{out}_ua"] for out in OUTPUTS]
             changes = [found[f"{case}_{out}_pct"] for out in OUTPUTS]
             rows.append([
                 corner,
                 fmt(found[f"{case}_idda_ua"]),
                 fmt(found[f"{case}_iddd_na"]),
-                f"{level(found[f'{case}_ok_vdda_v'], vdda[corner])} ({fmt(found[f'{case}_core_ok_v'], 2)} V at the pin)",
+                f"{level(found[f'{case}_ok_vdda_v'], vdda[corner])} ({round(found[f'{case}_core_ok_v'], 2) + 0.0:.2f} V at the pin)",
                 f"{'closed' if found[f'{case}_byp_filt_v'] > vdda[corner] / 2 else 'open'}"
-                f" ({fmt(found[f'{case}_byp_filt_v'], 2)} V)",
-                f"{fmt(min(outputs))} to {fmt(max(outputs))} ({signed(max(changes, key=abs))}%)",
+                f" ({round(found[f'{case}_byp_filt_v'], 2) + 0.0:.2f} V)",
+                f"{signed(min(changes), 4)} to {signed(max(changes), 4)}",
                 f"{fmt(found[f'{case}_line_n_mv'])}, {fmt(found[f'{case}_line_p_mv'])}",
             ])
         lines += table(f"{title}: state over the record's last microsecond",
                        ["Corner", "VDDA current, uA", "VDDD current, nA", "core_ok inside (at the VDDD pin)",
-                        "Bypass at the filters", "Outputs, uA (worst change against running)",
+                        "Bypass at the filters", "Outputs against running, %",
                         "Lines from their references, N and P, mV"], rows)
     after = min(runs[("vddd", c)]["never_after_us"] for c in CORNERS)
     lines.append(f"The record ends {fmt(after)} us after VDDA is up.")

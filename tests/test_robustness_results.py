@@ -111,7 +111,8 @@ def test_tables(tmp_path):
     # psrr: held worst at 10 Hz at ff_hot is the source, 60 + 3 nA/V
     assert "     - +63.0 (+0.62 %/V)" in text
     # VDDD: the bypass at the filters reads open
-    assert "     - open (0 V)" in text
+    assert "     - open (0.00 V)" in text
+    assert "     - -99.99 to -99.99" in text
 
 
 def test_worst_in_both_orders(tmp_path):
