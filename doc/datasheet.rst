@@ -367,8 +367,9 @@ needs all three: ss_cold has the least headroom (VDDA 1.62 V), the slowest core 
 the bypass switch in weak inversion, ff_hot the largest transconductance and leakage,
 and tt is the typical part. You run them with ``make robustness``, outside CI (the
 configuration ``tests/cases/robustness.toml`` adds the benches to the macro's), three
-ngspice runs at once. It writes the tables below, ``robustness_results.rst``, and the
-plot. The tables name the commit that was run.
+ngspice runs at once; it took 18 minutes on 8 shared cores, the kick bench about
+9.5 minutes a corner, the others 1 to 3. It writes the tables below,
+``robustness_results.rst``, and the plot. The tables name the commit that was run.
 
 .. list-table:: The robustness benches
    :header-rows: 1
@@ -443,9 +444,9 @@ What the runs show:
   through R_f: the outputs stay off through the record and need several R_f C_f
   (milliseconds) to come up, which was not simulated.
 - The bypass's opening and reopening kick the outputs alike and its closing with the
-  opposite sign. The source's kick is the tallest and shortest; the sinks' charge is
-  mostly a slower part of a few hundred nanoseconds, common to the three sinks, as the
-  trailing switch bleeds the N line. The step that the trailing switch leaves decays
+  opposite sign. The source's kick is the tallest, but swings both ways and carries
+  little charge; the sinks' charge is mostly a slower part of a few hundred
+  nanoseconds, common to the three sinks, as the trailing switch bleeds the N line. The step that the trailing switch leaves decays
   with R_f C_f. The wake-up row counts the opening's kick; a reset while running adds
   the closing's and the reopening's, each back inside the 1% band within tens of
   nanoseconds.
