@@ -21,9 +21,9 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
-from model import simulate as sim  # noqa: E402
-from wake_settle import SettleError, read_table  # noqa: E402
+from simulation import SimError  # noqa: E402
+from simulation import ngspice as sim  # noqa: E402
+from simulation.tables import read_table  # noqa: E402
 
 CASES = ("held", "loaded")
 OUTPUTS = ("sink0", "sink1", "sink2", "source")
@@ -57,18 +57,18 @@ def analyse(dat_path, log_text, source):
     """The figures from the .ac table and the log's operating-point lines, in print order."""
     try:
         printed = sim.figures(log_text, LINES + DC, source)
-    except sim.SimError as error:
-        raise SettleError(str(error)) from None
+    except SimError as error:
+        raise SimError(str(error)) from None
     for name in LINES:
         if printed[name] > LINE_TOLERANCE_V:
-            raise SettleError(f"{source}: {name} = {printed[name]:.3g} V, the open-bypass operating"
+            raise SimError(f"{source}: {name} = {printed[name]:.3g} V, the open-bypass operating"
                               " point lost the bypass-closed one")
     names, data = read_table(dat_path)
     if names[0] != "frequency":
-        raise SettleError(f"{dat_path}: first column is {names[0]}, not frequency")
+        raise SimError(f"{dat_path}: first column is {names[0]}, not frequency")
     freq = data[:, 0]
     if len(freq) < 2 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
-        raise SettleError(f"{dat_path}: frequencies must be positive and rise")
+        raise SimError(f"{dat_path}: frequencies must be positive and rise")
     columns = {name: data[:, index] for index, name in enumerate(names)}
 
     figures = []
@@ -78,17 +78,17 @@ def analyse(dat_path, log_text, source):
             key = f"{case}_{output}"
             for part in ("re", "im"):
                 if f"{part}_{key}" not in columns:
-                    raise SettleError(f"{dat_path}: no column {part}_{key}")
+                    raise SimError(f"{dat_path}: no column {part}_{key}")
             dc = printed[f"dc_{key}"]
             if dc <= 0:
-                raise SettleError(f"{source}: dc_{key} = {dc:.4g} A, the output is off")
+                raise SimError(f"{source}: dc_{key} = {dc:.4g} A, the output is off")
             response = columns[f"re_{key}"] + 1j * columns[f"im_{key}"]
             magnitude = np.abs(response) * 1e9
             figures.append((f"{key}_ua", dc * 1e6))
             for tag, spot in SPOTS:
                 index = np.argmin(np.abs(freq - spot))
                 if abs(freq[index] - spot) > SPOT_TOLERANCE * spot:
-                    raise SettleError(f"{dat_path}: no point near {spot:g} Hz")
+                    raise SimError(f"{dat_path}: no point near {spot:g} Hz")
                 figures.append((f"{key}_{tag}_nav", magnitude[index]))
                 worst.setdefault(f"{case}_{tag}", []).append(magnitude[index])
             # the response at 10 Hz is real to a fraction of a degree; its sign says
@@ -116,7 +116,7 @@ def main():
         folder = arguments.read
         log_path = os.path.join(folder, "psrr.log")
         if not os.path.isfile(log_path):
-            raise SettleError(f"{log_path}: missing")
+            raise SimError(f"{log_path}: missing")
         with open(log_path, encoding="ascii", errors="replace") as handle:
             text = handle.read()
     else:
@@ -124,7 +124,7 @@ def main():
         header = os.environ.get("SIGNOFF_HEADER")
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not (folder and header and netlist):
-            raise SettleError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set;"
+            raise SimError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set;"
                               " run through signoff's command bench, or give --read")
         text = simulate(folder, header, netlist)
         log_path = os.path.join(folder, "psrr.log")
@@ -136,6 +136,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sim.SimError, SettleError, OSError) as error:
+    except (SimError, OSError) as error:
         print(f"psrr_bench: failed: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
