@@ -5,17 +5,22 @@ PYTHON ?= python3
 
 COSIM_DIR := build/cosim
 COSIM_VVP := $(COSIM_DIR)/wake_sequencer.vvp
+COSIM_BANK_VVP := $(COSIM_DIR)/wake_sequencers.vvp
 
 .PHONY: all cosim seq_bench run test signoff clean crossings layout layout-png model model-mc datasheet
 
 all: cosim
 
-# Compile the sequencer for d_cosim
-cosim: $(COSIM_VVP)
+# Compile the sequencer for d_cosim, alone and three in one for the wake bench
+cosim: $(COSIM_VVP) $(COSIM_BANK_VVP)
 
 $(COSIM_VVP): rtl/wake_sequencer.sv
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -s wake_sequencer -o $@ $<
+
+$(COSIM_BANK_VVP): benches/wake_sequencers.sv rtl/wake_sequencer.sv
+	mkdir -p $(COSIM_DIR)
+	$(IVERILOG) -g2012 -s wake_sequencers -o $@ $^
 
 # Run the main job: typical wake-up and noise
 WAKE_TT := build/signoff/invela.sim.wake/spec/wake/tt
