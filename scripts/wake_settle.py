@@ -109,9 +109,8 @@ def last_exit(time, values, settled):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def measure(wake_path, settled_path):
-    """Return the figures in microseconds, in print order."""
-    columns, outputs, settled = read_files(wake_path, settled_path, ("pd", "byp"), progress)
+def wake_times(columns, outputs, settled, report=progress):
+    """Release, opening and each output's last exit from the band, in seconds."""
     time = columns["time"]
 
     # find the release and the opening
@@ -119,19 +118,19 @@ def measure(wake_path, settled_path):
     release = falling_crossing(time, columns["pd"], pd_high / 2) if pd_high > 0 else None
     if release is None:
         raise SettleError("no release: pd never falls through half its maximum")
-    progress(f"release at {release * 1e6:.4f} us (pd falls through {pd_high / 2:.4g} V)")
+    report(f"release at {release * 1e6:.4f} us (pd falls through {pd_high / 2:.4g} V)")
     byp_high = np.max(columns["byp"])
     opening = falling_crossing(time, columns["byp"], byp_high / 2, release) if byp_high > 0 else None
     if opening is None:
         raise SettleError("no opening: byp never falls through half its maximum after the release")
-    progress(f"opening at {opening * 1e6:.4f} us (byp falls through {byp_high / 2:.4g} V)")
+    report(f"opening at {opening * 1e6:.4f} us (byp falls through {byp_high / 2:.4g} V)")
 
     # judge the last samples against the operating point, because an error left at the
     # opening decays with the filter's time constant, far beyond the record
     misses = []
     for name in outputs:
         error = abs(deviation(columns[name][-1:], settled[name])[0])
-        progress(f"{name} last sample {error * 100:.3f} % from settled")
+        report(f"{name} last sample {error * 100:.3f} % from settled")
         if error > BAND:
             misses.append(f"{name} ends {error * 100:.2f} % from its settled value")
     if misses:
@@ -142,10 +141,17 @@ def measure(wake_path, settled_path):
     for name in outputs:
         leaves = last_exit(time, columns[name], settled[name])
         if leaves is None or leaves < release:
-            progress(f"{name} inside the band from the release on")
+            report(f"{name} inside the band from the release on")
             leaves = release
         exits[name] = leaves
-        progress(f"{name} last leaves the band at {leaves * 1e6:.4f} us")
+        report(f"{name} last leaves the band at {leaves * 1e6:.4f} us")
+    return release, opening, exits
+
+
+def measure(wake_path, settled_path):
+    """Return the figures in microseconds, in print order."""
+    columns, outputs, settled = read_files(wake_path, settled_path, ("pd", "byp"), progress)
+    release, opening, exits = wake_times(columns, outputs, settled)
     worst = max(outputs, key=lambda name: exits[name])
     wake = max(opening, exits[worst])
     progress(f"wake-up set by {'the opening' if opening >= exits[worst] else worst}")
