@@ -24,6 +24,10 @@ CASES = [("droop_release", "droop_release.dat", "settled_droop_release.dat"),
          ("floor", "floor.dat", "settled_floor.dat")]
 
 
+class WakeMissed(SettleError):
+    """A case whose macro did not wake up within the record: a result, not a broken run."""
+
+
 def progress(text):
     print(f"wake_cases: {text}", flush=True)
 
@@ -86,7 +90,10 @@ def measure_case(name, trace_path, settled_path, vdd):
         figures = [("floor_vdda_v", check_floor(vdda, vdd, report))]
 
     # time the wake-up as the wake case does
-    release, opening, exits = wake_times(columns, outputs, settled, report)
+    try:
+        release, opening, exits = wake_times(columns, outputs, settled, report)
+    except SettleError as error:
+        raise WakeMissed(str(error)) from None
     worst = max(outputs, key=lambda output: exits[output])
     wake = max(opening, exits[worst])
     report(f"wake-up set by {'the opening' if opening >= exits[worst] else worst}")
@@ -107,15 +114,18 @@ def main():
     if arguments.vdd is None:
         parser.error("give --vdd, or set SIGNOFF_VDD")
 
-    # each case is judged alone, and any failure fails the run
-    failures = []
+    # each case is judged alone
+    # A new case that does not wake up prints no figure, so that its row fails as not
+    # measured, and exits 0, because signoff voids every figure of a post that exits
+    # non-zero, the locked wakeup row's too. A broken file or supply still exits 1.
+    failures, broken = [], False
     name, trace, settled = WAKE
     progress(f"case {name}")
     try:
         figures = measure(os.path.join(arguments.folder, trace), os.path.join(arguments.folder, settled))
     except SettleError as error:
         failures.append(f"{name}: {error}")
-        figures = []
+        broken, figures = True, []
     for figure, value in figures:
         print(f"{figure} = {value:.4f}")
     for name, trace, settled in CASES:
@@ -123,14 +133,18 @@ def main():
         try:
             figures = measure_case(name, os.path.join(arguments.folder, trace),
                                    os.path.join(arguments.folder, settled), arguments.vdd)
+        except WakeMissed as error:
+            failures.append(f"{name}: no wake-up time, the row fails: {error}")
+            continue
         except SettleError as error:
             failures.append(f"{name}: {error}")
+            broken = True
             continue
         for figure, value in figures:
             print(f"{figure} = {value:.4f}")
     for failure in failures:
         print(f"wake_cases: FAIL: {failure}", file=sys.stderr)
-    if failures:
+    if broken:
         sys.exit(1)
 
 

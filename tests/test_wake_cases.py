@@ -90,10 +90,15 @@ def measured(folder):
     return figures(result)
 
 
-def check_case_failure(result, figure, *words):
-    """The run fails, names the case and the words, and prints no figure of the case."""
+def check_case_failure(result, figure, *words, broken=True):
+    """The case fails, names the words and prints no figure of its own.
+
+    A broken file or supply exits non-zero; a macro that does not wake up exits 0, so
+    that signoff keeps the other cases' figures and the case's row fails unmeasured.
+    """
     print(f"check failure: exit {result.returncode}, message names {words}, no {figure} figures")
-    assert result.returncode != 0
+    assert (result.returncode != 0) == broken
+    assert "FAIL" in result.stderr
     printed = figures(result)
     assert not [name for name in printed if figure in name], printed
     for word in words:
@@ -171,14 +176,14 @@ def test_negative_source(tmp_path):
 def test_floor_never_opens(tmp_path):
     write_bench(tmp_path, floor_case={"opening": None})
     result = run(tmp_path)
-    check_case_failure(result, "floor", "floor: no opening")
+    check_case_failure(result, "floor", "floor: no wake-up time", "no opening", broken=False)
     other_figures_stand(result, "floor")
 
 
 def test_droop_release_never_opens(tmp_path):
     write_bench(tmp_path, droop_case={"opening": None})
     result = run(tmp_path)
-    check_case_failure(result, "droop_release", "droop_release: no opening")
+    check_case_failure(result, "droop_release", "droop_release: no wake-up time", "no opening", broken=False)
     other_figures_stand(result, "droop_release")
 
 
@@ -189,8 +194,17 @@ def test_settled_to_wrong_value(tmp_path, case, final):
     outputs["out_sink2"] = (UNIT, lambda time: exponential(time, final * UNIT, 1e-6))
     write_bench(tmp_path, **{f"{case.split('_')[0]}_case": {"outputs": outputs}})
     result = run(tmp_path)
-    check_case_failure(result, case, f"{case}: not settled", "out_sink2 ends 3.00 %")
+    check_case_failure(result, case, f"{case}: no wake-up time", "not settled", "out_sink2 ends 3.00 %",
+                       broken=False)
     other_figures_stand(result, case)
+
+
+def test_both_new_cases_miss(tmp_path):
+    write_bench(tmp_path, droop_case={"opening": None}, floor_case={"opening": None})
+    result = run(tmp_path)
+    check_case_failure(result, "floor", "floor: no wake-up time", broken=False)
+    check_case_failure(result, "droop_release", "droop_release: no wake-up time", broken=False)
+    check_value("t_wake_us", figures(result)["t_wake_us"], 2e-6 * LN100 * 1e6)
 
 
 def test_wake_case_fails_alone(tmp_path):
