@@ -82,7 +82,7 @@ save v(pd) v(byp) v(supply) i(v.xload.vs0) i(v.xload.vs1) i(v.xload.vs2) i(v.xlo
 optran 0 0 0 100n 20u 0
 tran 10n 55u
 
-* Settled values from the reference copies, supply recovered
+* Settled values from the reference copies, each on its case's supply at the end
 meas tran s0 avg i(v.xrload.vs0) from=54u to=55u
 meas tran s1 avg i(v.xrload.vs1) from=54u to=55u
 meas tran s2 avg i(v.xrload.vs2) from=54u to=55u
