@@ -26,17 +26,16 @@ xdut_fl vdda_fl vddd 0 pd_fl byp_fl core_ok_fl fl0 fl1 fl2 fl3 invela_core
 xload_fl supply_fl fl0 fl1 fl2 fl3 bench_loads
 cready_fl ready_fl 0 20f
 
-* Settled references: an identical copy for each case whose bypass the bench holds closed
+* Settled references: an identical copy whose bypass the bench holds closed
 * No DC current flows in R_f, so its end value is the macro's settled value, reached
 * in microseconds instead of R_f C_f. An op cannot serve: Icarus runs once a
-* session, and Newton misses this core's op without gmin stepping.
+* session, and Newton misses this core's op without gmin stepping. The wake and
+* droop_release supplies both stand at {vdd} from 21.1 us on, so those two cases share
+* one copy, read at 54 to 55 us; the floor case has its own on its own supply.
 vbyp_ref byp_src 0 {vddd}
 xref vdda vddd 0 pd byp_ref ok_ref r0 r1 r2 r3 invela_core
 xrload supply r0 r1 r2 r3 bench_loads
 rbyp_ref byp_src byp_ref 2k
-xref_dr vdda_dr vddd 0 pd_dr byp_ref_dr ok_ref_dr rdr0 rdr1 rdr2 rdr3 invela_core
-xrload_dr supply_dr rdr0 rdr1 rdr2 rdr3 bench_loads
-rbyp_ref_dr byp_src byp_ref_dr 2k
 xref_fl vdda_fl vddd 0 pd_fl byp_ref_fl ok_ref_fl rfl0 rfl1 rfl2 rfl3 invela_core
 xrload_fl supply_fl rfl0 rfl1 rfl2 rfl3 bench_loads
 rbyp_ref_fl byp_src byp_ref_fl 2k
@@ -73,7 +72,7 @@ set wr_vecnames
 save v(pd) v(byp) v(supply) i(v.xload.vs0) i(v.xload.vs1) i(v.xload.vs2) i(v.xload.vs3)
 + i(v.xrload.vs0) i(v.xrload.vs1) i(v.xrload.vs2) i(v.xrload.vs3)
 + v(pd_dr) v(byp_dr) v(supply_dr) i(v.xload_dr.vs0) i(v.xload_dr.vs1) i(v.xload_dr.vs2)
-+ i(v.xload_dr.vs3) i(v.xrload_dr.vs0) i(v.xrload_dr.vs1) i(v.xrload_dr.vs2) i(v.xrload_dr.vs3)
++ i(v.xload_dr.vs3)
 + v(pd_fl) v(byp_fl) v(supply_fl) i(v.xload_fl.vs0) i(v.xload_fl.vs1) i(v.xload_fl.vs2)
 + i(v.xload_fl.vs3) i(v.xrload_fl.vs0) i(v.xrload_fl.vs1) i(v.xrload_fl.vs2) i(v.xrload_fl.vs3)
 * Operating point by pseudo-transient, in power-down
@@ -82,15 +81,11 @@ save v(pd) v(byp) v(supply) i(v.xload.vs0) i(v.xload.vs1) i(v.xload.vs2) i(v.xlo
 optran 0 0 0 100n 20u 0
 tran 10n 55u
 
-* Settled values from the reference copies, each on its case's supply at the end
+* Settled values from the reference copies, each case's supply at the end
 meas tran s0 avg i(v.xrload.vs0) from=54u to=55u
 meas tran s1 avg i(v.xrload.vs1) from=54u to=55u
 meas tran s2 avg i(v.xrload.vs2) from=54u to=55u
 meas tran s3 avg i(v.xrload.vs3) from=54u to=55u
-meas tran sdr0 avg i(v.xrload_dr.vs0) from=54u to=55u
-meas tran sdr1 avg i(v.xrload_dr.vs1) from=54u to=55u
-meas tran sdr2 avg i(v.xrload_dr.vs2) from=54u to=55u
-meas tran sdr3 avg i(v.xrload_dr.vs3) from=54u to=55u
 meas tran sfl0 avg i(v.xrload_fl.vs0) from=54u to=55u
 meas tran sfl1 avg i(v.xrload_fl.vs1) from=54u to=55u
 meas tran sfl2 avg i(v.xrload_fl.vs2) from=54u to=55u
@@ -129,10 +124,6 @@ let out_sink1 = -tran1.s1
 let out_sink2 = -tran1.s2
 let out_source = tran1.s3
 wrdata settled.dat out_sink0 out_sink1 out_sink2 out_source
-let out_sink0 = -tran1.sdr0
-let out_sink1 = -tran1.sdr1
-let out_sink2 = -tran1.sdr2
-let out_source = tran1.sdr3
 wrdata settled_droop_release.dat out_sink0 out_sink1 out_sink2 out_source
 let out_sink0 = -tran1.sfl0
 let out_sink1 = -tran1.sfl1

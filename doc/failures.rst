@@ -217,6 +217,45 @@ hysteresis step dropped out at 1.46 V but never passed again at 1.62 V at ss_col
 because the resistor's drop shrinks with the replica current. *Fix:* 330 um and a 0.14x
 hysteresis step.
 
+**core_ok passed at the wake-up's droop floor.**
+The detector above passed as VDDA rose through 1.52 to 1.54 V at the locked corners and
+up to 1.61 V at sf, -40 C (thresholds bench, schematic), which is the 1.52 V floor of the
+wake-up's droop. With the supply held at the floor the bypass never opened at ss_cold,
+and with the droop starting 0.1 us after the release ss_cold woke in 20.25 us (wake
+bench, extracted core). Two causes added up: the 329 kOhm margin resistor, and a
+comparator reference, a core copy on vbn, whose ratio to the replica moved by tens of
+percent over the corners. *Fix:* the comparator's reference is a replica feed of the
+same size on vgr, so the ratio is one wherever the headroom is full; the margin
+resistor is 146 kOhm (16 bars of 8.23 um) and the hysteresis pull-up 0.42 um wide. The
+pass now lies at 1.27 to 1.46 V over the locked corners and the crossings, with 60 to
+103 mV of hysteresis. A reference sink with its own cascode tracked about 10 mV better at
+-40 C, but its two 2 um devices would lengthen the start-up's NMOS row by about 5 um
+(from the devices' drawn lengths), where the tile leaves 1.2 um.
+
+**core_ok's dropout lies under the reference lines' headroom (three attempts).**
+The dropout should lie above the VDDA at which the first of vgn_ref, vgp_ref, ibias and
+vcpa leaves 0.5% of its value at 1.62 V, with 40 mV or more under a pass at or under
+1.47 V, at every crossing. The P cascode bias vcpa leaves first everywhere, at 1.455 to
+1.539 V, and vgp_ref at 1.285 to 1.431 V (thresholds bench, schematic).
+
+- First attempt, the retuned detector above: its dropout lies 148 to 262 mV under the
+  first line's exit. The landed detector's lay 50 to 145 mV under it, with its pass
+  above the floor.
+- Second attempt, the source cascode, the P reference cascode and the vcpa replica diode
+  each in an n-well tied to its own source (schematic only): vcpa rose 43 mV towards
+  VDDA and its exit at sf, -40 C fell from 1.539 to 1.498 V, still above 1.43 V. Not
+  drawn.
+- Third attempt, the P feed without its cascode (gate on VDDA, schematic only):
+  vgp_ref's exit at sf, -40 C fell only from 1.431 to 1.425 V, and the P line moved
+  0.07% already at 1.52 V, because the feed's drain follows VDDA. Reverted.
+
+At sf, -40 C vcpa sits 1.40 V under VDDA (a pfet_01v8 threshold near 1.2 V plus 2.7 I R),
+so below VDDA = 1.43 V its node is within 30 mV of VSS, where no sink keeps its current
+within the 2.7% that 0.5% of the line allows. With a pass at or under 1.47 V and 40 mV of
+hysteresis the dropout is at or under 1.43 V, so the window needs P devices of lower
+threshold than the specification's pfet_01v8. It stays listed in ``signoff/pending``
+with its best figure.
+
 **Longer pseudo-transient steps voided the noise bench.**
 To shorten the noise bench's operating point, steps of 3 and 5 us were tried; the
 res_xhigh_po model's square root went out of range at ss, -40 C with low-resistance
