@@ -58,7 +58,9 @@ at 1.62 V.
 
 The benches are dc (output current and compliance), margins (vds minus vdsat of every
 output-stack and cascode-bias device, on the schematic, at both temperature ends and both
-supplies), gm, supply, noise, pd, wake and dip. The rows' own temperature and supply
+supplies), gm, supply, noise, pd, wake (with its droop-at-release and floor cases), dip
+and thresholds (core_ok's pass and dropout against the reference lines' headroom). The
+rows' own temperature and supply
 points are run too, so the dc and gm benches also sweep -40 C, 105 C, 1.62 V and 1.98 V
 at each corner. The start-up, step, mismatch and idd benches were not run at the
 crossings.
@@ -66,13 +68,12 @@ crossings.
 Results
 -------
 
-The figures come from one ``make crossings`` run of commit 0d99977 on the schematic (128
-runs), and all 128 gave their figures. The noise bench now takes its operating point in
-two runs, with the bypass closed and then open from those nodes (see the design
-failures); the run of commit 6c8ca42 before it gave no noise figures at nine corners,
-where the bench's old pseudo-transient stopped at its start. The other benches gave the
-same figures in both runs. The table gives each row's worst figure over the corners and
-the row's own temperature and supply points.
+The figures come from one ``make crossings`` run on the schematic (144 runs), and all
+144 gave their figures. It started at commit 5f66cef; its wake, dip and thresholds runs
+used the wake bench of commit 969128f, which shares one settled reference between two
+cases, and the circuits are the same in both commits. It took about 60 minutes with
+four runs at once while other runs shared the 8 cores. The table gives each row's worst
+figure over the corners and the row's own temperature and supply points.
 
 .. list-table::
    :header-rows: 1
@@ -99,7 +100,7 @@ the row's own temperature and supply points.
      - met
    * - constant_gm
      - 1.93%
-     - ff_hot_highres_hi, -40 C, 1.98 V
+     - ff_hot_highres_lo, -40 C, 1.98 V
      - at most 10%
      - met
    * - supply_change
@@ -108,28 +109,53 @@ the row's own temperature and supply points.
      - at most 2%
      - met
    * - pd_current
-     - 15.5 nA
+     - 15.4 nA
      - fs_hot_hi
      - at most 200 nA
      - met
    * - wakeup
-     - 12.51 us
-     - sf_cold_lo
+     - 11.77 us
+     - sf_cold_hi
      - at most 20 us
+     - met
+   * - wakeup_droop_release
+     - 10.53 us
+     - ff_cold_hi
+     - at most 20 us (project)
+     - met
+   * - wakeup_floor
+     - 11.22 us
+     - sf_cold_lo
+     - at most 20 us (project)
      - met
    * - dip_recovery
      - 11.68 us
      - sf_cold_hi
      - at most 20 us (project)
      - met
+   * - core_ok_pass
+     - 1.463 V
+     - sf_cold_lo and _hi
+     - at most 1.47 V (project)
+     - met
+   * - core_ok_hysteresis
+     - 59.9 mV
+     - sf_hot_hi
+     - at least 40 mV (project)
+     - met
+   * - dropout above the first line's exit
+     - 262 mV under it
+     - fs_hot_lo
+     - at or above it (project)
+     - missed at every crossing, listed in ``signoff/pending``
    * - noise_1k (stretch)
      - 22.6 pA/rtHz
      - ss_hot_lowres_hi
      - at most 12
      - missed at every corner, as at the locked corners
    * - wakeup_fast (stretch)
-     - 12.51 us
-     - sf_cold_lo
+     - 11.77 us
+     - sf_cold_hi
      - at most 10 us
      - missed at every crossing (10.22 us at the fast ones)
    * - output_typical
@@ -138,14 +164,97 @@ the row's own temperature and supply points.
      - at most 5%, specified at tt only
      - not applicable: the output follows 1/(mu R^2) without trim, 14 uA there
 
-The run of commit 651af2f, before the core was drawn and the degeneration resistors
-narrowed, gave all 128 runs with 0.5 us steps in the noise bench (noise_10k 4.18 pA/rtHz
-worst). The first run of the same benches, before the wake and dip benches took their
-operating point by pseudo-transient, did not measure wakeup and dip_recovery at
-ss_cold_lowres_hi, ff_cold_hi, sf_cold_hi and fs_cold_hi: ngspice stopped on the
-res_xhigh_po model's sqrt error during gmin stepping. That is mended in the benches (see
-the design failures). The earlier runs that found finding T3 (the source at 7.0 pA/rtHz
-at ss_cold_lowres_lo, the source cascode 0.8 mV into triode at ff_hot_highres_lo) are in
-the design review.
+core_ok's thresholds
+~~~~~~~~~~~~~~~~~~~~
+
+The thresholds bench sweeps VDDA from 1.62 V to 1.05 V and back at 2.5 mV/us with pd
+released and the bypass closed, the sinks held at 0.4 V and the source's pad at 0.8 V.
+It reads the VDDA at which core_ok drops out and passes again, and where each reference
+line first leaves 0.5% of its value at 1.62 V: vgn_ref and ibias against VSS, vgp_ref
+and vcpa against VDDA. The two supply pairings of a crossing differ only in VDDD, which
+feeds no part of the detector, and gave the same figures to the millivolt, so each pair
+takes one line below. The locked corners come from the same bench on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pass, V
+     - Dropout, V
+     - First line out, V
+     - vgp_ref out, V
+     - Dropout less first line, mV
+   * - ss_cold_lowres
+     - 1.456
+     - 1.375
+     - 1.528 (vcpa)
+     - 1.421
+     - -154
+   * - ss_hot_lowres
+     - 1.330
+     - 1.269
+     - 1.513 (vcpa)
+     - 1.356
+     - -244
+   * - ff_hot_highres
+     - 1.280
+     - 1.202
+     - 1.462 (vcpa)
+     - 1.291
+     - -260
+   * - ff_cold
+     - 1.442
+     - 1.357
+     - 1.508 (vcpa)
+     - 1.399
+     - -151
+   * - sf_cold
+     - 1.463
+     - 1.391
+     - 1.539 (vcpa)
+     - 1.431
+     - -148
+   * - sf_hot
+     - 1.332
+     - 1.272
+     - 1.516 (vcpa)
+     - 1.357
+     - -244
+   * - fs_cold
+     - 1.408
+     - 1.306
+     - 1.472 (vcpa)
+     - 1.358
+     - -166
+   * - fs_hot
+     - 1.273
+     - 1.193
+     - 1.455 (vcpa)
+     - 1.285
+     - -262
+   * - tt
+     - 1.369
+     - 1.293
+     - 1.490 (vcpa)
+     - 1.356
+     - -196
+   * - ss_cold
+     - 1.433
+     - 1.344
+     - 1.505 (vcpa)
+     - 1.393
+     - -161
+   * - ff_hot
+     - 1.319
+     - 1.243
+     - 1.493 (vcpa)
+     - 1.333
+     - -250
+
+The pass lies at or under 1.47 V everywhere, so a wake-up at the droop's floor opens
+the bypass, and the hysteresis is 60 mV or more. The dropout does not lie above the
+VDDA at which the P cascode bias vcpa leaves 0.5%: vcpa sits 1.21 to 1.40 V under VDDA
+and its replica's sink needs about 0.13 V more. The attempts to give it more room are in
+the design failures.
 
 .. include:: crossings_results.rst

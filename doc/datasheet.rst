@@ -355,6 +355,37 @@ model scales the stages' own noise with it); that means more degeneration, whose
 comes out of the outputs' headroom, and no circuit for it was tried. The stretch row
 therefore stays open (``signoff/pending``).
 
+Supply headroom and core_ok
+---------------------------
+
+core_ok tells the sequencer that the core runs with the headroom its reference paths
+need. A 1/8 replica of the iref_n copy and of the P feed, with a margin resistor of
+146 kOhm, is compared with a replica feed that has full headroom; core_ok passes when
+the replica keeps 0.8 of that current and drops out under 0.77 of it. A fall of
+core_ok closes the bypass and restarts the count, so a deep supply dip closes the
+bypass, and on a slow ramp it stays closed until the replica has its headroom.
+
+The thresholds bench (``benches/thresholds.sp``) sweeps VDDA from 1.62 V down to
+1.05 V and back at 2.5 mV/us with pd released and the bypass closed, the sinks held at
+0.4 V and the source's pad at 0.8 V, and reads where core_ok falls and rises and where
+each reference line (vgn_ref, vgp_ref, ibias, vcpa) first leaves 0.5% of its value at
+1.62 V. The rows core_ok_pass (at most 1.47 V) and core_ok_hysteresis (at least 40 mV)
+in the table above come from it on the extracted core. Over the 16 crossings on the
+schematic (``doc/crossings.rst``) the pass lies at 1.27 to 1.46 V, under the wake-up's
+1.52 V droop floor, and the hysteresis at 60 to 103 mV.
+
+Note that the dropout lies under the VDDA at which the P cascode bias vcpa leaves 0.5%
+of its value (1.455 to 1.539 V over the crossings), by 148 to 262 mV. Between those two
+supplies the bypass stays open while the source's cascode bias has moved by a few
+millivolts. This is listed as unmet in ``signoff/pending``; the design failures give
+the three attempts and why pfet_01v8 leaves no room for it.
+
+Your loads must keep each sink's pin at 0.4 V or more and the source's pad 0.42 V or
+more under VDDA (1.2 V at VDDA = 1.62 V), through any supply dip too. The compliance
+figures are taken at those pins with VDDA at its row's value. A load that follows VDDA
+down can take an output out of compliance, which core_ok does not see and the bypass
+cannot repair.
+
 Robustness
 ----------
 
@@ -367,8 +398,9 @@ needs all three: ss_cold has the least headroom (VDDA 1.62 V), the slowest core 
 the bypass switch in weak inversion, ff_hot the largest transconductance and leakage,
 and tt is the typical part. You run them with ``make robustness``, outside CI (the
 configuration ``tests/cases/robustness.toml`` adds the benches to the macro's), three
-ngspice runs at once; it took 18 minutes on 8 shared cores, the kick bench about
-9.5 minutes a corner, the others 1 to 3. It writes the tables below,
+ngspice runs at once; the run the tables name took 24 minutes while other runs shared
+the 8 cores (18 minutes in an earlier run), the kick bench about 9.5 minutes a corner,
+the others 1 to 3. It writes the tables below,
 ``robustness_results.rst``, and the plot. The tables name the commit that was run.
 
 .. list-table:: The robustness benches

@@ -234,3 +234,92 @@ the entry says otherwise.
        samples at tt on the extracted core: sigma 0.35 to 0.46%. Noise on the
        extracted core at tt, ss_cold and ff_hot: in the sign-off run the README
        names.
+
+Fourth review
+-------------
+
+The macro that signed off on its extracted core was reviewed from its netlists,
+layout, waveforms and datasheet, with runs that no row made: supply phases and levels
+around the wake-up's droop, mode changes, pin faults and supply rejection (U1 to U5).
+The plan's section on core_ok's pass threshold and the tile was reviewed in turn (V1 to
+V4; V2 and V3 concern the tile, which is not drawn yet). "Sign-off run" means the
+clean-clone CI run that the README names, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - high
+     - core_ok passed as VDDA rose through 1.52 to 1.54 V (up to 1.61 V at sf, -40 C),
+       the wake-up's droop floor. With VDDA held at the floor the bypass never opened
+       at ss_cold; with the droop starting 0.1 us after the release ss_cold woke in
+       20.25 us.
+     - The comparator's reference is a replica feed of the replica's own size, so the
+       ratio is one at full headroom at every corner, and the margin resistor is
+       146 kOhm. The pass lies at 1.27 to 1.46 V over the locked corners and the 16
+       crossings, with 60 to 103 mV of hysteresis.
+     - The wake bench runs two more cases in its one transient, with project rows of
+       at most 20 us: wakeup_droop_release and wakeup_floor. On the landed design at
+       ss_cold (extracted): 20.25 us, and no opening. Now: 11.25 and 11.23 us at
+       ss_cold, 10.22 to 10.25 us at tt and ff_hot. The thresholds bench and its
+       project rows core_ok_pass (at most 1.47 V) and core_ok_hysteresis (at least
+       40 mV) at the locked corners; ``make crossings`` at the 16 crossings.
+   * - U2
+     - low
+     - Each bypass transition kicks the outputs (the source about 6% for under 50 ns,
+       the sinks about 1.5%), which the datasheet did not state.
+     - Measured and stated: peak, time outside 1% and charge, for the opening, the
+       closing by a reset while running and the reopening.
+     - The kick bench in the datasheet's robustness section (``make robustness``,
+       extracted core, three corners).
+   * - U3
+     - medium
+     - The datasheet gave no supply rejection, crosstalk, shorted output, missing VDDD
+       or reset while running.
+     - A robustness section with a bench for each, on the extracted core at the three
+       locked corners. It found two behaviours that the datasheet now states: a sink
+       shorted to 0 V moves the other sinks about 2% for milliseconds with the bypass
+       open, and a power-up without VDDD leaves the bypass open, so the lines charge
+       through R_f.
+     - ``make robustness``; each measurement script has its own tests.
+   * - U4
+     - low
+     - The plan's mismatch budget said 100 um2 of body for each degeneration resistor;
+       the drawn ones have 44 um2.
+     - The plan now says 44 um2; no change to the circuit.
+     - The mismatch rows on the extracted core, 30 samples at tt, in the sign-off run.
+   * - U5
+     - low
+     - Three readers of ngspice's wrdata tables and three detectors of its error lines
+       stood side by side, and the model reached the noise bench through sys.path.
+     - One package, ``simulation/``: the strict table reader, the error check, deck and
+       run helpers and the macro's noise measurement, imported by the settling, plot,
+       crossing, robustness and noise scripts and by the model.
+     - ``tests/test_simulation.py`` and the earlier tests of each reader, which now run
+       against the shared one with their assertions unchanged.
+   * - V1
+     - high
+     - With a pass at or under 1.47 V the dropout may fall under the VDDA at which the
+       reference paths lose their headroom, so a long sag could leave the bypass open
+       with a line off.
+     - The dropout is defined on vgn_ref, vgp_ref, ibias and vcpa, each within 0.5% of
+       its value at 1.62 V with the pins held inside compliance. Not met: vcpa, 1.40 V
+       under VDDA at sf, -40 C, leaves first at 1.455 to 1.539 V, and the dropout lies
+       148 to 262 mV under it. Three attempts are in the design failures; the item
+       stays open in ``signoff/pending``. The datasheet states the pin voltages that a
+       load must keep.
+     - The thresholds bench at the 16 crossings (``doc/crossings.rst``); the start-up
+       rows rerun in the sign-off run; dip_recovery.
+   * - V4
+     - medium
+     - CI grew past the plan's 30 minutes, and the new wake cases would add more.
+     - The new cases share the wake bench's transient and the wake case's settled
+       reference (five macros in one run); the README has a table of each bench's CI
+       time.
+     - The clean-clone CI run and its time in the README.

@@ -33,6 +33,7 @@ every row is signed off on its extracted netlist. The drawn core fills the Tiny 
 | invela | `analog/invela.spice` | invela_core with the sequencer |
 | wake_sequencer | `rtl/wake_sequencer.sv` | two-flop synchroniser on core_ok, count of 9 clocks, byp and ready |
 | model | `model/` | Python model of the outputs' noise, current, slopes, mismatch and wake-up, from block simulations at each corner |
+| simulation | `simulation/` | reads ngspice's tables and logs, runs its decks and measures the macro's noise, for the benches' scripts and the model alike |
 
 The schematics describe what is drawn: every poly resistor is written as its drawn
 bars, each shortened for its contact heads, and every multi-finger transistor carries
@@ -51,8 +52,13 @@ its finger count.
 | ready | out | high once the bypass has opened (VDDD level) |
 
 core_ok rises only when the core conducts and VDDA gives the reference paths their
-headroom: it passes as VDDA rises through 1.50 to 1.53 V and drops out below 1.37 to
-1.41 V, so a supply dip or a slow ramp closes the bypass and restarts the count.
+headroom. A 1/8 replica of the iref_n copy and the P feed, with a margin resistor, is
+compared with a replica feed that has full headroom: core_ok passes as VDDA rises
+through 1.27 to 1.46 V over the corners and crossings, under the wake-up's 1.52 V
+droop floor, and drops out 60 to 103 mV lower, so a supply dip or a slow ramp closes
+the bypass and restarts the count. Its dropout still lies under the VDDA at which the
+P cascode bias first leaves 0.5% of its value (see `doc/crossings.rst` and
+`signoff/pending`).
 
 ## Results
 
@@ -161,8 +167,9 @@ tests, then both configurations at once, where the extracted start-up ramps (abo
 minutes a corner with every core busy) set the time. The noise bench now takes seconds
 a corner, and the model bench about a minute.
 
-Run the shortest benches at the sixteen crossing corners, outside CI (about 20 minutes
-on 8 cores on the schematic); the results are in `doc/crossings.rst`:
+Run the shortest benches at the sixteen crossing corners, outside CI (about an hour
+with four runs at once on the schematic); the results, core_ok's thresholds among them,
+are in `doc/crossings.rst`:
 
     make crossings
 
@@ -181,6 +188,13 @@ sizing for the 1 kHz stretch limit, outside CI (a few minutes); the results go t
 
     make model-mc
 
+Run the robustness benches (supply rejection, crosstalk, a shorted load, VDDD absent,
+the bypass's kicks) on the extracted core at the three corners, outside CI (about 20
+minutes on 8 cores); they write the tables and plot that the datasheet's robustness
+section includes:
+
+    make robustness
+
 Draw the datasheet's table and plots from a finished sign-off run (`RUN` is its
 `build/signoff/invela/spec` folder; the curves bench runs at each corner, about
 3 minutes a corner):
@@ -194,6 +208,8 @@ Draw the datasheet's table and plots from a finished sign-off run (`RUN` is its
 - `doc/design_review.rst`: the review findings and the test or run covering each.
 - `doc/failures.rst`: each design failure met on the way, with its cause and fix.
 - `doc/crossings.rst`: the crossing runs, with the generated `doc/crossings_results.rst`.
+- `doc/robustness_results.rst`, `doc/psrr.png`: the datasheet's robustness tables and
+  supply-rejection plot, written by `make robustness`.
 - `doc/wake_tt.png`: the wake-up at tt on the extracted core; `make run` draws it again.
 - `doc/noise.png`, `doc/wake_corners.png`, `doc/current_vs_temp_supply.png`,
   `doc/compliance.png`, `doc/mismatch.png`: the datasheet's plots.
