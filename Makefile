@@ -31,10 +31,14 @@ run: cosim layout
 	  --title "Wake-up at tt (extracted layout)"
 	signoff sim signoff/invela.toml noise --corner tt
 
-# Pass the tests: unit tests, then sign-off of every configuration
+# Pass the tests: unit tests and the sign-off of every configuration
+# The unit tests run beside the sign-off, whose extracted start-up ramps set the time
 test: all layout
-	$(PYTHON) -m pytest -v tests
-	$(MAKE) signoff
+	@status=0; \
+	$(PYTHON) -m pytest -v tests & tests=$$!; \
+	$(MAKE) signoff || status=1; \
+	wait $$tests || status=1; \
+	exit $$status
 
 # The configurations run at once, each line tagged with its name; the extracted
 # start-up ramps set the time.

@@ -29,7 +29,7 @@ rbyp byp_src byp 2k
 set num_threads=1
 save v(vdda) v(core_ok) v(half) v(xdut.vgn_ref) v(xdut.vcna) v(xdut.vgp_ref) v(xdut.xarray.vcpa)
 optran 0 0 0 100n 20u 0
-tran 50n 496u
+tran 200n 496u
 
 * Settled lines at 1.62 V, P lines against VDDA
 let line_n = v(xdut.vgn_ref)
