@@ -224,8 +224,11 @@ Wake-up
 The wake bench releases pd at 5.05 us on a supply with 100 ns edges and a 0.1 V droop
 from 6 to 16 us after the release, with the sequencer in the loop (Icarus through
 d_cosim) and a 1 MHz clock. The wake-up time runs from the release until every output
-stays within 1% of its settled value, and not before the bypass opens. The plot is the
-wake bench on the extracted core in the clean-clone CI run of commit 7980dcc
+stays within 1% of its settled value, and not before the bypass opens. The same
+transient runs two more cases, each with its own macro and sequencer: the droop
+starting 0.1 us after the release, and the supply at the droop's floor throughout
+(rows wakeup_droop_release and wakeup_floor). The plot is the first case on the
+extracted core in the clean-clone CI run of commit 3b1f8f2
 (``scripts/plot_wake_corners.py``).
 
 .. image:: wake_corners.png
@@ -312,7 +315,7 @@ Mismatch
 --------
 
 Each output's deviation from the mean of the four in the 30 fixed-seed samples of the
-mismatch bench at tt, extracted core, clean-clone CI run of commit 7980dcc
+mismatch bench at tt, extracted core, clean-clone CI run of commit 3b1f8f2
 (``scripts/plot_mismatch.py``):
 
 .. image:: mismatch.png

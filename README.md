@@ -64,8 +64,9 @@ P cascode bias first leaves 0.5% of its value (see `doc/crossings.rst` and
 
 The figures below come from the extracted layout of invela_core (Magic extraction with
 capacitance, kit models) in `signoff run signoff/invela.toml` and `signoff run
-signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit 7980dcc with
-an empty HOME (the run of commit b2c2481 gave the same figures). Each is the
+signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit 3b1f8f2 with
+an empty HOME (the run of commit 837eca4, whose circuits are the same, gave the same
+figures but core_ok_hysteresis, 77.6 mV, from a sweep in finer steps). Each is the
 worst of the three corners tt, ss_cold and ff_hot unless the row says otherwise. The
 bypass rows come from the filter bench, which simulates the noise_filter schematic
 alone, the model's rows from its block runs (schematics) against the extracted macro,
@@ -79,18 +80,22 @@ figure's minimum, typical and maximum.
 | noise_1k (stretch) | output spot noise at 1 kHz | 21.6 pA/rtHz | ff_hot | at most 12 | unmet, pending |
 | wakeup | release until every output stays within 1% | 16.01 us | ss_cold | at most 20 us | met |
 | wakeup_fast (stretch) | the same | 16.01 us | ss_cold | at most 10 us | unmet, pending |
-| constant_gm | gm times R, deviation from typical | 2.03% | ss_cold, -40 C, 1.98 V | at most 10% | met |
+| constant_gm | gm times R, deviation from typical | 1.96% | ss_cold, -40 C, 1.98 V | at most 10% | met |
 | supply_change | output change from 1.62 to 1.98 V | 0.26% | ss_cold | at most 2% | met |
-| mismatch_sink0, 1, 2 | sigma of deviation from the mean, 30 samples | 0.360, 0.371, 0.345% | tt | at most 1.5% | met |
-| mismatch_source | the same, source | 0.463% | tt | at most 1.5% | met |
-| pd_current | VDDA current in power-down, pd from VDDD | 10.9 nA | ff_hot | at most 200 nA | met |
-| supply_current | VDDA current, outputs on | 82.4 uA | tt | at most 130 uA | met |
+| mismatch_sink0, 1, 2 | sigma of deviation from the mean, 30 samples | 0.307, 0.340, 0.368% | tt | at most 1.5% | met |
+| mismatch_source | the same, source | 0.546% | tt | at most 1.5% | met |
+| pd_current | VDDA current in power-down, pd from VDDD | 10.8 nA | ff_hot | at most 200 nA | met |
+| supply_current | VDDA current, outputs on | 82.5 uA | tt | at most 130 uA | met |
 | output_typical | largest deviation from 10 uA | 1.00% | tt | at most 5% | met |
 | output_compliance | change at the compliance edge | 0.156% | ff_hot, 105 C, 1.98 V | at most 1% | met |
 | core_stability | core settling after a 0.1 V step | 0.12 us | ss_cold | at most 2 us | met |
-| startup | output error 20 us after a 1 ms VDDA ramp at -40 C, VDDD up and rst_n high | 0.20% | ff_hot | at most 1% | met |
+| startup | output error 20 us after a 1 ms VDDA ramp at -40 C, VDDD up and rst_n high | 0.16% | ff_hot | at most 1% | met |
 | startup_release | start-up current once the core conducts | 0.0026 nA | ff_hot | at most 10 nA | met |
 | dip_recovery (project) | recovery after VDDA dips to 1.0 V for 10 us | 11.25 us | ss_cold | at most 20 us | met |
+| wakeup_droop_release (project) | wake-up with the droop starting 0.1 us after the release | 11.25 us | ss_cold | at most 20 us | met |
+| wakeup_floor (project) | wake-up with VDDA at the droop's floor throughout | 11.23 us | ss_cold | at most 20 us | met |
+| core_ok_pass (project) | VDDA at which core_ok rises on a slow ramp | 1.435 V | ss_cold | at most 1.47 V | met |
+| core_ok_hysteresis (project) | pass less dropout | 77.3 mV | ff_hot | at least 40 mV | met |
 | logic_bench | sequencer bench, with reset test | 0 errors | RTL | 0 | met |
 | flow_setup_slack, flow_hold_slack | routed sequencer | 9.05 ns, 0.143 ns | flow | at least 0 | met |
 | flow_violations | router and DRC violations | 0 | flow | 0 | met |
@@ -146,8 +151,10 @@ with KLayout's Python module (`$PYTHON_EXE`).
 You need `signoff`, the project's sign-off command, on your PATH, together with
 ngspice, Icarus Verilog, Yosys, OpenROAD, Magic and the SKY130 kit under `$PDK_ROOT`.
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off; both
-configurations now end in `SIGNOFF PASS`. The two stretch rows, which gate nothing, are
-still unmet and stay listed in `signoff/pending` with their reasons.
+configurations now end in `SIGNOFF PASS`. Four items are still unmet and stay listed
+in `signoff/pending` with their reasons: the two stretch rows, which gate nothing,
+core_ok's dropout window against the reference lines' headroom, which the crossings
+check outside CI, and the CI time.
 
 Run the main job, the typical wake-up and noise benches, which print their figures:
 
@@ -159,13 +166,40 @@ LVS and its own noise row):
 
     make test
 
-`.ci/run` installs what the tests need and calls `make test`. On 8 cores a clean-clone
-run with an empty HOME took 2056 s, about 34 minutes (commit 7980dcc), 2243 s for commit
-0a3d0fa, and 2309 s for the last code commit, 83c8c18, each with the same figures (186 unit tests in the last, both
-configurations SIGNOFF PASS, the stretch rows printed as unmet): about 2 minutes of unit
-tests, then both configurations at once, where the extracted start-up ramps (about 25
-minutes a corner with every core busy) set the time. The noise bench now takes seconds
-a corner, and the model bench about a minute.
+`.ci/run` installs what the tests need and calls `make test`, which runs the unit tests
+beside the sign-off of both configurations. On 8 cores the clean-clone run of commit
+3b1f8f2 with an empty HOME took 2941 s, about 49 minutes (315 unit tests passed, both
+configurations SIGNOFF PASS, the stretch rows printed as unmet); the run of commit
+837eca4, with the unit tests before the sign-off, took 2948 s. That is over the 45
+minutes planned, and it is listed in `signoff/pending`. The extracted start-up ramps
+set it: signoff starts benches in the order of the locked rows, so the start-up bench
+begins about 12 minutes in, and each of its three 1 ms ramps then takes about 33
+minutes beside the other runs. The times of each bench in the run of commit 3b1f8f2,
+from the file times of its run folders (start and end in minutes after the sign-off
+began; a run's time includes waiting for the other runs' cores):
+
+| Bench | Runs | Longest run, min | Start, min | End, min |
+|---|---|---|---|---|
+| noise | 3 | 0.7 | 0.0 | 0.7 |
+| wake (three cases, five macros) | 3 | 24.0 | 0.0 | 24.0 |
+| gm | 18 | 1.1 | 0.0 | 3.7 |
+| supply | 3 | 2.0 | 3.0 | 5.2 |
+| mismatch | 30 | 0.7 | 3.4 | 8.3 |
+| pd | 1 | 0.3 | 7.9 | 8.2 |
+| idd | 1 | 0.7 | 8.0 | 8.7 |
+| dc | 13 | 1.4 | 8.1 | 11.9 |
+| step | 3 | 3.7 | 10.6 | 15.0 |
+| startup | 3 | 32.9 | 11.9 | 47.0 |
+| model | 3 | 0.9 | 14.3 | 15.9 |
+| seq_bench | 1 | 0.1 | 15.8 | 15.8 |
+| flow | 1 | 1.6 | 15.8 | 17.4 |
+| filter | 3 | 0.1 | 15.9 | 16.2 |
+| thresholds | 3 | 1.5 | 16.2 | 19.2 |
+| dip | 3 | 13.5 | 18.9 | 34.8 |
+
+The macro's three planted faults took 85 s after its rows, and the drawn core's
+configuration (DRC 42 s, LVS 14 s, extraction 13 s, its noise row 58 s and its two
+faults 35 s) ran beside it. The unit tests took 446 s beside the sign-off.
 
 Run the shortest benches at the sixteen crossing corners, outside CI (about an hour
 with four runs at once on the schematic); the results, core_ok's thresholds among them,
