@@ -55,14 +55,11 @@ def simulate(folder, header, netlist):
 
 def analyse(dat_path, log_text, source):
     """The figures from the .ac table and the log's operating-point lines, in print order."""
-    try:
-        printed = sim.figures(log_text, LINES + DC, source)
-    except SimError as error:
-        raise SimError(str(error)) from None
+    printed = sim.figures(log_text, LINES + DC, source)
     for name in LINES:
         if printed[name] > LINE_TOLERANCE_V:
             raise SimError(f"{source}: {name} = {printed[name]:.3g} V, the open-bypass operating"
-                              " point lost the bypass-closed one")
+                           " point lost the bypass-closed one")
     names, data = read_table(dat_path)
     if names[0] != "frequency":
         raise SimError(f"{dat_path}: first column is {names[0]}, not frequency")
@@ -125,7 +122,7 @@ def main():
         netlist = os.environ.get("SIGNOFF_NETLIST")
         if not (folder and header and netlist):
             raise SimError("SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST must be set;"
-                              " run through signoff's command bench, or give --read")
+                           " run through signoff's command bench, or give --read")
         text = simulate(folder, header, netlist)
         log_path = os.path.join(folder, "psrr.log")
     figures = analyse(os.path.join(folder, "psrr.dat"), text, log_path)

@@ -54,6 +54,13 @@ def check(name, value, expected, tolerance=0.01):
     assert value == pytest.approx(expected, abs=tolerance)
 
 
+def measured(script, folder):
+    """Run a measurement script on a folder that must pass, and return its figures."""
+    result = run_script(script, folder)
+    assert result.returncode == 0, result.stderr
+    return figures(result)
+
+
 def check_failure(result, figure, *words):
     print(f"check failure: exit {result.returncode}, message names {words}, no {figure}")
     assert result.returncode != 0

@@ -1,12 +1,14 @@
 # Crosstalk script tests
 
+from functools import partial
 import math
 from pathlib import Path
 
 import numpy as np
-from settle_files import (check, drop_header, figures, keep_lines, rename_column, replace_field,
+from settle_files import (check, drop_header, keep_lines, rename_column, replace_field,
                           run_script, write_wrdata)
 from settle_files import check_failure as failure
+from settle_files import measured as measured_figures
 
 SCRIPT = "scripts/crosstalk.py"
 UNIT = 10e-6
@@ -55,10 +57,7 @@ def write_case(folder, outputs=default_outputs, byp=None, pin_wave=pin, time=Non
     return path
 
 
-def measured(folder):
-    result = run_script(SCRIPT, folder)
-    assert result.returncode == 0, result.stderr
-    return figures(result)
+measured = partial(measured_figures, SCRIPT)
 
 
 def check_failure(result, *words):

@@ -1,11 +1,13 @@
 # Bypass-kick script tests
 
+from functools import partial
 import math
 from pathlib import Path
 
 import numpy as np
-from settle_files import check, figures, keep_lines, rename_column, replace_field, run_script, write_wrdata
+from settle_files import check, keep_lines, rename_column, replace_field, run_script, write_wrdata
 from settle_files import check_failure as failure
+from settle_files import measured as measured_figures
 
 SCRIPT = "scripts/kicks.py"
 UNIT = 10e-6
@@ -71,10 +73,7 @@ def write_case(folder, kicks=KICKS, events=EVENTS, byp=None, rst=None, stop=STOP
     return path
 
 
-def measured(folder):
-    result = run_script(SCRIPT, folder)
-    assert result.returncode == 0, result.stderr
-    return figures(result)
+measured = partial(measured_figures, SCRIPT)
 
 
 def check_failure(result, *words):

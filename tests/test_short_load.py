@@ -1,10 +1,12 @@
 # Shorted-load script tests
 
+from functools import partial
 from pathlib import Path
 
 import numpy as np
-from settle_files import check, figures, keep_lines, rename_column, replace_field, run_script, write_wrdata
+from settle_files import check, keep_lines, rename_column, replace_field, run_script, write_wrdata
 from settle_files import check_failure as failure
+from settle_files import measured as measured_figures
 
 SCRIPT = "scripts/short_load.py"
 UNIT = 10e-6
@@ -62,10 +64,7 @@ def write_case(folder, outputs=default_outputs, pin_a=None, byp=None, short=None
     return path
 
 
-def measured(folder):
-    result = run_script(SCRIPT, folder)
-    assert result.returncode == 0, result.stderr
-    return figures(result)
+measured = partial(measured_figures, SCRIPT)
 
 
 def check_failure(result, *words):

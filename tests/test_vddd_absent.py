@@ -1,11 +1,13 @@
 # VDDD-absent script tests
 
+from functools import partial
 import math
 from pathlib import Path
 
 import numpy as np
-from settle_files import check, figures, rename_column, replace_field, run_script, write_wrdata
+from settle_files import check, rename_column, replace_field, run_script, write_wrdata
 from settle_files import check_failure as failure
+from settle_files import measured as measured_figures
 
 SCRIPT = "scripts/vddd_absent.py"
 UNIT = 10e-6
@@ -60,10 +62,7 @@ def write_case(folder, vddd_a=None, vdda_b=None, stop=STOP):
     return path
 
 
-def measured(folder):
-    result = run_script(SCRIPT, folder)
-    assert result.returncode == 0, result.stderr
-    return figures(result)
+measured = partial(measured_figures, SCRIPT)
 
 
 def check_failure(result, *words):
