@@ -170,7 +170,10 @@ LVS and its own noise row):
 beside the sign-off of both configurations. On 8 cores the clean-clone run of commit
 3b1f8f2 with an empty HOME took 2941 s, about 49 minutes (315 unit tests passed, both
 configurations SIGNOFF PASS, the stretch rows printed as unmet); the run of commit
-837eca4, with the unit tests before the sign-off, took 2948 s. That is over the 45
+837eca4, with the unit tests before the sign-off, took 2948 s. The commits after
+3b1f8f2 change documents, the unit tests' shared helper and an error path of the
+supply-rejection bench, which CI does not run; the 315 unit tests pass on them (run in
+the working tree, not on a clean clone). That is over the 45
 minutes planned, and it is listed in `signoff/pending`. The extracted start-up ramps
 set it: signoff starts benches in the order of the locked rows, so the start-up bench
 begins about 12 minutes in, and each of its three 1 ms ramps then takes about 33
