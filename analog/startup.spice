@@ -36,40 +36,36 @@ xhnc vgr ibias hnd VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.0
 xhnu hnd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
 
 * Replica P feed on vgr and ibias, sinking from a P diode
-* The margin resistor drops about 0.19 V at tt. Its drop is a multiple of the core's
-* I R_core, so the replica leaves saturation a fixed step above the array's P feed over
-* process. It puts the pass at or under 1.47 V at every corner and crossing, clear of
-* the 1.52 V droop floor, and as high as that allows at -40 C, where the bypass opens
-* in a slow ramp once the P line has settled.
-xhfc hn ibias hfd VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
-xhfu hfd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
-* 146 kOhm in 16 bars as drawn, each shortened for its heads
-xrmargin1 hg hm1 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin2 hm1 hm2 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin3 hm2 hm3 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin4 hm3 hm4 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin5 hm4 hm5 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin6 hm5 hm6 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin7 hm6 hm7 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin8 hm7 hm8 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin9 hm8 hm9 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin10 hm9 hm10 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin11 hm10 hm11 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin12 hm11 hm12 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin13 hm12 hm13 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin14 hm13 hm14 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin15 hm14 hm15 VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xrmargin16 hm15 hn VSS sky130_fd_pr__res_high_po_0p35 l=8.23
-xhpd hg hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* Twice the replica's size, so the feed carries about 2.5 uA and its devices match the
+* comparator's sink. The margin resistor's drop is a multiple of the core's I R_core, so
+* the replica leaves saturation a fixed step above the array's P feed over process. It
+* puts the pass at or under 1.47 V at every corner and crossing, clear of the 1.52 V
+* droop floor, and as high as that allows at -40 C, where the bypass opens in a slow
+* ramp once the P line has settled.
+xhfc hn ibias hfd VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+xhfu hfd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
+* 82 kOhm in 10 bars as drawn, each shortened for its heads
+xrmargin1 hg hm1 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin2 hm1 hm2 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin3 hm2 hm3 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin4 hm3 hm4 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin5 hm4 hm5 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin6 hm5 hm6 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin7 hm6 hm7 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin8 hm7 hm8 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin9 hm8 hm9 VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xrmargin10 hm9 hn VSS sky130_fd_pr__res_high_po_0p35 l=7.31
+xhpd hg hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.7 l=2 ad=1.36 as=1.36 pd=9.98 ps=9.98
 
-* Comparator: the replica's current against a replica feed with full headroom
-* Both sink on vgr at the same size, so the ratio is one wherever the headroom is full,
-* whatever the corner. Pull-ups of 1.25 and, once through, 0.056 times the replica's
-* current: it passes at 0.8 of the full current and drops out under 0.77.
+* Comparator: the replica feed's current against a sink of the feed's size on vgr
+* The pull-up is twice the feed's current, so core_ok passes once the feed carries half
+* its full-headroom current and is held once through by 0.23 times more. The factor of
+* 2 leaves room for the pairs' mismatch, about 5% at -40 C, and for the sink's higher
+* drain voltage, which costs about 20% at ss, -40 C.
 xhcu hd hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=9.4 l=2 ad=2.73 as=2.73 pd=19.38 ps=19.38
-xhch hh hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhch hh hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xhcs hd hdb hh VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xhcd hd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=3.75 l=2 ad=1.09 as=1.09 pd=8.08 ps=8.08
+xhcd hd vgr VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.18 as=2.18 pd=15.58 ps=15.58
 
 * Comparator output, held low in power-down
 xhoff hd enb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -7,9 +7,9 @@
 set ::startup_p_left {
     xhp4 6 1 - vbp VDDA 0
     xhpc4 8 1 vgr vcp - 1
-    xhpd 7.5 2 hg hg VDDA 0
+    xhpd 4.7 2 hg hg VDDA 0
     xhcu 9.4 2 hd hg VDDA 0
-    xhch 0.42 2 - hg VDDA 0
+    xhch 1.1 2 - hg VDDA 0
     xhcs 0.84 0.5 hd hdb - 1
     xhi1 0.42 0.5 hdb hd VDDA 0
 }
@@ -25,11 +25,11 @@ set ::startup_p_right {
 }
 # NMOS: replica P feed and diode, comparator pull-down, output inverter
 set ::startup_n_left {
-    xhfc 3.75 2 - ibias hn 0
-    xhfu 3.75 2 VSS vgr - 1
+    xhfc 7.5 2 - ibias hn 0
+    xhfu 7.5 2 VSS vgr - 1
     xhnu 3.75 2 - vgr VSS 0
     xhnc 3.75 2 vgr ibias - 1
-    xhcd 3.75 2 hd vgr VSS 0
+    xhcd 7.5 2 hd vgr VSS 0
     xhoff 0.42 0.5 hd enb VSS 0
     xhi2 0.42 0.5 hdb hd VSS 0
 }
@@ -49,8 +49,8 @@ set ::startup_n_right {
 # Pull-up chain, 0.42/8 PMOS stacked bottom up from kr to VDDA
 set ::startup_pullup {xpu1 xpu2 xpu3 xpu4 xpu5 xpu6}
 # Margin resistor, res_high_po_0p35 bars in series, both ends at the top
-set ::startup_rmargin_len 8.23
-set ::startup_rmargin_bars 16
+set ::startup_rmargin_len 7.31
+set ::startup_rmargin_bars 10
 # Room beside the comparator's output inverter, both rows high; it holds the weak
 # pull-up on hdb and keeps its n-well clear of the rows' wells
 set ::startup_room 7.1
