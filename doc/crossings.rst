@@ -68,11 +68,9 @@ crossings.
 Results
 -------
 
-The figures come from one ``make crossings`` run on the schematic (144 runs), and all
-144 gave their figures. It started at commit 5f66cef; its wake, dip and thresholds runs
-used the wake bench of commit 969128f, which shares one settled reference between two
-cases, and the circuits are the same in both commits. It took about 60 minutes with
-four runs at once while other runs shared the 8 cores. The table gives each row's worst
+The figures come from one ``make crossings`` run on the schematic at commit 78d4ca4
+(144 runs), and all 144 gave their figures. It took about 60 minutes with four runs at
+once while other runs shared the 8 cores. The table gives each row's worst
 figure over the corners and the row's own temperature and supply points.
 
 .. list-table::
@@ -124,8 +122,8 @@ figure over the corners and the row's own temperature and supply points.
      - at most 20 us (project)
      - met
    * - wakeup_floor
-     - 11.22 us
-     - sf_cold_lo
+     - 10.35 us
+     - ff_cold_hi
      - at most 20 us (project)
      - met
    * - dip_recovery
@@ -134,18 +132,18 @@ figure over the corners and the row's own temperature and supply points.
      - at most 20 us (project)
      - met
    * - core_ok_pass
-     - 1.463 V
+     - 1.462 V
      - sf_cold_lo and _hi
      - at most 1.47 V (project)
      - met
    * - core_ok_hysteresis
-     - 59.9 mV
-     - sf_hot_hi
+     - 51.4 mV
+     - sf_cold_lo
      - at least 40 mV (project)
      - met
    * - dropout above the first line's exit
-     - 262 mV under it
-     - fs_hot_lo
+     - 258 mV under it
+     - ff_hot_highres_lo
      - at or above it (project)
      - missed at every crossing, listed in ``signoff/pending``
    * - noise_1k (stretch)
@@ -173,7 +171,8 @@ It reads the VDDA at which core_ok drops out and passes again, and where each re
 line first leaves 0.5% of its value at 1.62 V: vgn_ref and ibias against VSS, vgp_ref
 and vcpa against VDDA. The two supply pairings of a crossing differ only in VDDD, which
 feeds no part of the detector, and gave the same figures to the millivolt, so each pair
-takes one line below. The locked corners come from the same bench on the schematic.
+takes one line below. The locked corners come from the same bench on the schematic
+(``signoff sim`` at commit 78d4ca4).
 
 .. list-table::
    :header-rows: 1
@@ -185,74 +184,74 @@ takes one line below. The locked corners come from the same bench on the schemat
      - vgp_ref out, V
      - Dropout less first line, mV
    * - ss_cold_lowres
-     - 1.456
-     - 1.375
+     - 1.460
+     - 1.407
      - 1.528 (vcpa)
      - 1.421
-     - -154
+     - -121
    * - ss_hot_lowres
-     - 1.330
-     - 1.269
+     - 1.326
+     - 1.266
      - 1.513 (vcpa)
      - 1.356
-     - -244
+     - -247
    * - ff_hot_highres
-     - 1.280
-     - 1.202
+     - 1.269
+     - 1.204
      - 1.462 (vcpa)
      - 1.291
-     - -260
+     - -258
    * - ff_cold
-     - 1.442
-     - 1.357
+     - 1.439
+     - 1.382
      - 1.508 (vcpa)
      - 1.399
-     - -151
+     - -127
    * - sf_cold
-     - 1.463
-     - 1.391
+     - 1.462
+     - 1.411
      - 1.539 (vcpa)
      - 1.431
-     - -148
+     - -128
    * - sf_hot
-     - 1.332
-     - 1.272
+     - 1.321
+     - 1.263
      - 1.516 (vcpa)
      - 1.357
-     - -244
+     - -253
    * - fs_cold
-     - 1.408
-     - 1.306
+     - 1.412
+     - 1.350
      - 1.472 (vcpa)
      - 1.358
-     - -166
+     - -122
    * - fs_hot
-     - 1.273
-     - 1.193
+     - 1.269
+     - 1.202
      - 1.455 (vcpa)
      - 1.285
-     - -262
+     - -253
    * - tt
-     - 1.369
-     - 1.293
+     - 1.370
+     - 1.311
      - 1.490 (vcpa)
      - 1.356
-     - -196
+     - -179
    * - ss_cold
-     - 1.433
-     - 1.344
+     - 1.438
+     - 1.382
      - 1.505 (vcpa)
-     - 1.393
-     - -161
+     - 1.394
+     - -123
    * - ff_hot
-     - 1.319
-     - 1.243
+     - 1.305
+     - 1.240
      - 1.493 (vcpa)
      - 1.333
-     - -250
+     - -253
 
 The pass lies at or under 1.47 V everywhere, so a wake-up at the droop's floor opens
-the bypass, and the hysteresis is 60 mV or more. The dropout does not lie above the
+the bypass, and the hysteresis is 51 mV or more. The dropout does not lie above the
 VDDA at which the P cascode bias vcpa leaves 0.5%: vcpa sits 1.21 to 1.40 V under VDDA
 and its replica's sink needs about 0.13 V more. The attempts to give it more room are in
 the design failures.

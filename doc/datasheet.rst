@@ -331,10 +331,10 @@ three times the specification's 1.5% sigma from the mean of the four, or, at tt,
 
 .. include:: model_mc_results.rst
 
-The table comes from ``make model-mc`` at commit 7980dcc (model bench on the schematic
+The table comes from ``make model-mc`` at commit 78d4ca4 (model bench on the schematic
 blocks, then 100,000 draws a corner). No draw leaves an output more than 4.5% from the
 mean of the four. The core's own mismatch moves all four outputs together by about
-2.9% sigma at tt, so 14,086 of the 100,000 draws at tt (14%) put an output more than 5%
+2.8% sigma at tt, so 13,279 of the 100,000 draws at tt (13%) put an output more than 5%
 from 10 uA. The specification judges the typical output without mismatch
 (output_typical, 1.0%), so no row fails; a user who needs 5% absolute accuracy per die
 must trim or calibrate.
@@ -378,7 +378,7 @@ schematic (``doc/crossings.rst``) the pass lies at 1.27 to 1.46 V, under the wak
 1.52 V droop floor, and the hysteresis at 60 to 103 mV.
 
 Note that the dropout lies under the VDDA at which the P cascode bias vcpa leaves 0.5%
-of its value (1.455 to 1.539 V over the crossings), by 148 to 262 mV. Between those two
+of its value (1.455 to 1.539 V over the crossings), by 121 to 258 mV. Between those two
 supplies the bypass stays open while the source's cascode bias has moved by a few
 millivolts. This is listed as unmet in ``signoff/pending``; the design failures give
 the three attempts and why pfet_01v8 leaves no room for it.
@@ -401,9 +401,9 @@ needs all three: ss_cold has the least headroom (VDDA 1.62 V), the slowest core 
 the bypass switch in weak inversion, ff_hot the largest transconductance and leakage,
 and tt is the typical part. You run them with ``make robustness``, outside CI (the
 configuration ``tests/cases/robustness.toml`` adds the benches to the macro's), three
-ngspice runs at once; the run the tables name took 24 minutes while other runs shared
-the 8 cores (18 minutes in an earlier run), the kick bench about 9.5 minutes a corner,
-the others 1 to 3. It writes the tables below,
+ngspice runs at once; the run the tables name took 26 minutes while other runs shared
+the 8 cores (18 minutes in an earlier run without them), the kick bench about 13
+minutes a corner, the others 1 to 4. It writes the tables below,
 ``robustness_results.rst``, and the plot. The tables name the commit that was run.
 
 .. list-table:: The robustness benches

@@ -311,7 +311,7 @@ clean-clone CI run that the README names, on the extracted core.
      - The dropout is defined on vgn_ref, vgp_ref, ibias and vcpa, each within 0.5% of
        its value at 1.62 V with the pins held inside compliance. Not met: vcpa, 1.40 V
        under VDDA at sf, -40 C, leaves first at 1.455 to 1.539 V, and the dropout lies
-       148 to 262 mV under it. Three attempts are in the design failures; the item
+       121 to 258 mV under it. Three attempts are in the design failures; the item
        stays open in ``signoff/pending``. The datasheet states the pin voltages that a
        load must keep.
      - The thresholds bench at the 16 crossings (``doc/crossings.rst``); the start-up
