@@ -62,8 +62,8 @@ supplies), gm, supply, noise, pd, wake (with its droop-at-release and floor case
 and thresholds (core_ok's pass and dropout against the reference lines' headroom). The
 rows' own temperature and supply
 points are run too, so the dc and gm benches also sweep -40 C, 105 C, 1.62 V and 1.98 V
-at each corner. The start-up, step, mismatch and idd benches were not run at the
-crossings.
+at each corner. The start-up, step, mismatch, power-up and idd benches were not run at
+the crossings.
 
 Results
 -------

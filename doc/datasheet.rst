@@ -109,7 +109,8 @@ Min and Max span the three corners and every condition a row runs at; Typ is the
 corner (the median where a row runs at several conditions there). The source column
 says what was simulated: *extracted* is the drawn invela_core as Magic extracts it
 (capacitance only) with the kit's models, *schematic* a block's SPICE netlist alone,
-*model* the Python model. Mismatch rows are the sigma of 30 fixed-seed samples at tt.
+*model* the Python model. Mismatch rows are the sigma of 30 fixed-seed samples at tt,
+but core_ok_powerup, which spans its 120 samples at -40 C (40 at each corner).
 
 .. include:: datasheet_table.rst
 
@@ -131,11 +132,11 @@ It compares the result with the extracted macro's ``.noise`` at each output (the
 bench's decks) and prints the worst output's error at 10 kHz as ``noise_err_pct``,
 held to 20% by the row model_noise. The plot shows sink 0 and the source at the three
 corners, the extracted macro in colour and the model dashed over it, from the model
-bench's runs in the clean-clone CI run of commit 7980dcc.
+bench's runs in the clean-clone CI run of commit 29e46af.
 
 .. image:: noise.png
 
-.. list-table:: Model against the extracted macro (clean-clone CI run of commit 7980dcc)
+.. list-table:: Model against the extracted macro (clean-clone CI run of commit 29e46af)
    :header-rows: 1
 
    * - Corner
@@ -187,7 +188,7 @@ primitive models, resistor models, section "2K Ohm/sq Poly Resistors": tc1 = -1.
 per kelvin squared, about 25 C. Its figures named ``_kit`` use it; the others use R_f as
 ngspice simulates it, as the transistor rows do.
 
-.. list-table:: R_f with the kit's coefficient (model, CI run of commit 7980dcc)
+.. list-table:: R_f with the kit's coefficient (model, CI run of commit 29e46af)
    :header-rows: 1
 
    * - Corner
@@ -228,7 +229,7 @@ stays within 1% of its settled value, and not before the bypass opens. The same
 transient runs two more cases, each with its own macro and sequencer: the droop
 starting 0.1 us after the release, and the supply at the droop's floor throughout
 (rows wakeup_droop_release and wakeup_floor). The plot is the first case on the
-extracted core in the clean-clone CI run of commit 3b1f8f2
+extracted core in the clean-clone CI run of commit 29e46af
 (``scripts/plot_wake_corners.py``).
 
 .. image:: wake_corners.png
@@ -241,7 +242,7 @@ on-resistance (from the filter's own run); the P line starts once the N line has
 slewed, because the P reference's feed hangs on vgn_ref. It takes core_ok's delay from
 the blocks' start-up run, which drives the enable directly.
 
-.. list-table:: Wake-up, model against the extracted macro (CI run of commit 7980dcc)
+.. list-table:: Wake-up, model against the extracted macro (CI run of commit 29e46af)
    :header-rows: 1
 
    * - Corner
@@ -253,25 +254,25 @@ the blocks' start-up run, which drives the enable directly.
      - Wake-up, model
      - Wake-up, extracted
    * - tt
-     - 0.10 us
-     - 2.03 us
-     - 3.70 us
+     - 0.075 us
+     - 2.00 us
+     - 3.67 us
      - 10.21 us
      - 10.21 us
      - 10.21 us
      - 10.22 us
    * - ss_cold
-     - 0.204 us
-     - 2.97 us
-     - 5.64 us
+     - 0.121 us
+     - 2.88 us
+     - 5.55 us
      - 10.21 us
-     - 11.21 us
+     - 10.21 us
      - 10.21 us
      - 16.01 us
    * - ff_hot
-     - 0.075 us
-     - 1.43 us
-     - 2.42 us
+     - 0.065 us
+     - 1.42 us
+     - 2.41 us
      - 10.21 us
      - 10.21 us
      - 10.21 us
@@ -281,11 +282,11 @@ The lines settle well before the bypass opens: the count, not the filter, sets t
 wake-up at tt and ff_hot. The plot above shows the extracted sinks inside the band
 about 2 to 3 us after the release and the source later, as the model does.
 
-The model meets the transistors at tt and ff_hot and misses twice at ss_cold. There
-core_ok comes 1.3 ns before the first clock edge in the blocks' run (the model prints
-this as ``edge_margin_ns``); the level shifter, the enable buffers and the extracted
-wiring that the run leaves out delay it past that edge, so the extracted macro opens
-one clock later. The model also runs the blocks through the supply's return from the
+The model meets the transistors at tt and ff_hot and misses once at ss_cold. The
+bypass opening agrees at every corner: at ss_cold core_ok comes 84 ns before the first
+clock edge in the blocks' run (the model prints this as ``edge_margin_ns``), which
+leaves room for the level shifter, the enable buffers and the extracted wiring that
+the run leaves out. The model also runs the blocks through the supply's return from the
 droop, 16 us after the release, with the lines held as C_f holds them, and counts that
 edge if an output leaves the 1% band there (``edge_peak_pct``). On the schematic blocks
 the source's excursion at ss_cold is 0.94%, just inside the band; on the extracted
@@ -301,7 +302,7 @@ Output current
 The curves bench sweeps each corner's temperature from -40 to 105 C, VDDA from 1.62 to
 1.98 V, and each output's own pin voltage with the others on their loads, on the
 extracted core with the bypass closed (``make datasheet-plots``, run on the circuit of
-commit 7980dcc). The output follows 1/(mu R^2) of the constant-gm core: about
+commit 29e46af). The output follows 1/(mu R^2) of the constant-gm core: about
 +2200 ppm/K, while a supply step from 1.62 to 1.98 V moves it by 0.12 to 0.26%.
 
 .. image:: current_vs_temp_supply.png
@@ -315,7 +316,7 @@ Mismatch
 --------
 
 Each output's deviation from the mean of the four in the 30 fixed-seed samples of the
-mismatch bench at tt, extracted core, clean-clone CI run of commit 3b1f8f2
+mismatch bench at tt, extracted core, clean-clone CI run of commit 29e46af
 (``scripts/plot_mismatch.py``):
 
 .. image:: mismatch.png
@@ -362,11 +363,13 @@ Supply headroom and core_ok
 ---------------------------
 
 core_ok tells the sequencer that the core runs with the headroom its reference paths
-need. A 1/8 replica of the iref_n copy and of the P feed, with a margin resistor of
-146 kOhm, is compared with a replica feed that has full headroom; core_ok passes when
-the replica keeps 0.8 of that current and drops out under 0.77 of it. A fall of
-core_ok closes the bypass and restarts the count, so a deep supply dip closes the
-bypass, and on a slow ramp it stays closed until the replica has its headroom.
+need. A 1/8 replica of the iref_n copy sets a replica gate line. A replica of the P
+feed, a P diode and a margin resistor of 82 kOhm, sinks on that line through a device
+twice the replica's size, and a comparator pulls up with twice the feed's current
+against a sink of the feed's size on the same line. core_ok passes when the feed keeps
+half of its full-headroom current and drops out under 0.45 of it. A fall of core_ok
+closes the bypass and restarts the count, so a deep supply dip closes the bypass, and
+on a slow ramp it stays closed until the replica has its headroom.
 
 The thresholds bench (``benches/thresholds.sp``) sweeps VDDA from 1.62 V down to
 1.05 V and back at 2.5 mV/us with pd released and the bypass closed, the sinks held at
@@ -375,7 +378,68 @@ each reference line (vgn_ref, vgp_ref, ibias, vcpa) first leaves 0.5% of its val
 1.62 V. The rows core_ok_pass (at most 1.47 V) and core_ok_hysteresis (at least 40 mV)
 in the table above come from it on the extracted core. Over the 16 crossings on the
 schematic (``doc/crossings.rst``) the pass lies at 1.27 to 1.46 V, under the wake-up's
-1.52 V droop floor, and the hysteresis at 60 to 103 mV.
+1.52 V droop floor, and the hysteresis at 51 to 67 mV.
+
+These thresholds are those of nominal devices. The factor of 2 in the comparator leaves
+room for its pairs' mismatch, about 4% sigma at -40 C, which moves each part's pass. The
+power-up bench (``benches/powerup_ok.sp``) releases pd at VDDA = 1.25 V, holds the
+bypass closed and the pins at their compliance edges (the sinks at 0.4 V, the source's
+pad at 1.2 V behind the pad path), ramps VDDA to 1.62 V at 2.5 mV/us and reads where
+core_ok first rises. Its row core_ok_powerup runs 40 fixed-seed mismatch samples at
+each locked corner at -40 C on the extracted core, and a sample in which core_ok never
+rises fails it. The table gives the spread of the pass; the runs at the corners' own
+temperatures were made outside CI with ``signoff sim signoff/invela.toml powerup_ok
+--corner tt --at temp=27`` (and ``--corner ff_hot --at temp=105``) at commit 78d4ca4.
+
+.. list-table:: core_ok's pass on a slow power-up with mismatch (extracted core)
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Lowest, V
+     - Mean, V
+     - Highest, V
+     - Sigma, mV
+     - Run
+   * - tt, -40 C
+     - 40
+     - 1.405
+     - 1.441
+     - 1.485
+     - 18.0
+     - CI run of commit 29e46af
+   * - ss_cold, -40 C
+     - 40
+     - 1.407
+     - 1.442
+     - 1.486
+     - 18.0
+     - CI run of commit 29e46af
+   * - ff_hot, -40 C
+     - 40
+     - 1.407
+     - 1.443
+     - 1.486
+     - 17.9
+     - CI run of commit 29e46af
+   * - tt, 27 C
+     - 40
+     - 1.340
+     - 1.374
+     - 1.414
+     - 16.8
+     - ``signoff sim``, commit 78d4ca4
+   * - ff_hot, 105 C
+     - 40
+     - 1.275
+     - 1.308
+     - 1.348
+     - 16.4
+     - ``signoff sim``, commit 78d4ca4
+
+Every sample passes under the wake-up's 1.52 V droop floor. Note that the three cold
+corners give nearly the same spread: at -40 C the pass hardly depends on the process,
+and each seed's pass at ss_cold and ff_hot lies within 3 mV of its pass at tt.
 
 Note that the dropout lies under the VDDA at which the P cascode bias vcpa leaves 0.5%
 of its value (1.455 to 1.539 V over the crossings), by 121 to 258 mV. Between those two

@@ -240,7 +240,8 @@ Fourth review
 
 The macro that signed off on its extracted core was reviewed from its netlists,
 layout, waveforms and datasheet, with runs that no row made: supply phases and levels
-around the wake-up's droop, mode changes, pin faults and supply rejection (U1 to U5).
+around the wake-up's droop, mode changes, pin faults, supply rejection and mismatch
+(U1 to U6).
 The plan's section on core_ok's pass threshold and the tile was reviewed in turn (V1 to
 V4; V2 and V3 concern the tile, which is not drawn yet). "Sign-off run" means the
 clean-clone CI run that the README names, on the extracted core.
@@ -260,10 +261,10 @@ clean-clone CI run that the README names, on the extracted core.
        the wake-up's droop floor. With VDDA held at the floor the bypass never opened
        at ss_cold; with the droop starting 0.1 us after the release ss_cold woke in
        20.25 us.
-     - The comparator's reference is a replica feed of the replica's own size, so the
-       ratio is one at full headroom at every corner, and the margin resistor is
-       146 kOhm. The pass lies at 1.27 to 1.46 V over the locked corners and the 16
-       crossings, with 60 to 103 mV of hysteresis.
+     - The comparator's sink is the size of the replica feed, on the same gate, so the
+       ratio tracks over the corners, and the margin resistor is 82 kOhm. The pass
+       lies at 1.27 to 1.46 V over the locked corners and the 16 crossings, with 51 to
+       67 mV of hysteresis.
      - The wake bench runs two more cases in its one transient, with project rows of
        at most 20 us: wakeup_droop_release and wakeup_floor. On the landed design at
        ss_cold (extracted): 20.25 us, and no opening. Now: 11.25 and 11.23 us at
@@ -303,6 +304,11 @@ clean-clone CI run that the README names, on the extracted core.
        crossing, robustness and noise scripts and by the model.
      - ``tests/test_simulation.py`` and the earlier tests of each reader, which now run
        against the shared one with their assertions unchanged.
+   * - U6
+     - high
+     - core_ok never rose on a slow power-up in 3 of 80 mismatch samples at -40 C.
+     - Comparator pull-up twice the feed's current; feed and sink 7.5/2 um.
+     - core_ok_powerup: 40 samples per locked corner, -40 C.
    * - V1
      - high
      - With a pass at or under 1.47 V the dropout may fall under the VDDA at which the

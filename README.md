@@ -52,11 +52,14 @@ its finger count.
 | ready | out | high once the bypass has opened (VDDD level) |
 
 core_ok rises only when the core conducts and VDDA gives the reference paths their
-headroom. A 1/8 replica of the iref_n copy and the P feed, with a margin resistor, is
-compared with a replica feed that has full headroom: core_ok passes as VDDA rises
-through 1.27 to 1.46 V over the corners and crossings, under the wake-up's 1.52 V
-droop floor, and drops out 60 to 103 mV lower, so a supply dip or a slow ramp closes
-the bypass and restarts the count. Its dropout still lies under the VDDA at which the
+headroom. A replica of the P feed with a margin resistor, sinking on a 1/8 replica of
+the iref_n copy, drives a comparator that pulls up with twice the feed's current
+against a sink of the feed's size: core_ok passes once the feed carries half its
+full-headroom current. On nominal devices it passes as VDDA rises through 1.27 to
+1.46 V over the corners and crossings, under the wake-up's 1.52 V droop floor, and
+drops out 51 to 67 mV lower, so a supply dip or a slow ramp closes the bypass and
+restarts the count. The detector's mismatch spreads the pass with a sigma of about
+18 mV: 120 fixed-seed samples at -40 C pass at 1.405 to 1.486 V on the extracted core. Its dropout still lies under the VDDA at which the
 P cascode bias first leaves 0.5% of its value (see `doc/crossings.rst` and
 `signoff/pending`).
 
@@ -64,9 +67,8 @@ P cascode bias first leaves 0.5% of its value (see `doc/crossings.rst` and
 
 The figures below come from the extracted layout of invela_core (Magic extraction with
 capacitance, kit models) in `signoff run signoff/invela.toml` and `signoff run
-signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit 3b1f8f2 with
-an empty HOME (the run of commit 837eca4, whose circuits are the same, gave the same
-figures but core_ok_hysteresis, 77.6 mV, from a sweep in finer steps). Each is the
+signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit 29e46af with
+an empty HOME. Each is the
 worst of the three corners tt, ss_cold and ff_hot unless the row says otherwise. The
 bypass rows come from the filter bench, which simulates the noise_filter schematic
 alone, the model's rows from its block runs (schematics) against the extracted macro,
@@ -80,12 +82,12 @@ figure's minimum, typical and maximum.
 | noise_1k (stretch) | output spot noise at 1 kHz | 21.6 pA/rtHz | ff_hot | at most 12 | unmet, pending |
 | wakeup | release until every output stays within 1% | 16.01 us | ss_cold | at most 20 us | met |
 | wakeup_fast (stretch) | the same | 16.01 us | ss_cold | at most 10 us | unmet, pending |
-| constant_gm | gm times R, deviation from typical | 1.96% | ss_cold, -40 C, 1.98 V | at most 10% | met |
+| constant_gm | gm times R, deviation from typical | 2.10% | ss_cold, -40 C, 1.98 V | at most 10% | met |
 | supply_change | output change from 1.62 to 1.98 V | 0.26% | ss_cold | at most 2% | met |
-| mismatch_sink0, 1, 2 | sigma of deviation from the mean, 30 samples | 0.307, 0.340, 0.368% | tt | at most 1.5% | met |
-| mismatch_source | the same, source | 0.546% | tt | at most 1.5% | met |
-| pd_current | VDDA current in power-down, pd from VDDD | 10.8 nA | ff_hot | at most 200 nA | met |
-| supply_current | VDDA current, outputs on | 82.5 uA | tt | at most 130 uA | met |
+| mismatch_sink0, 1, 2 | sigma of deviation from the mean, 30 samples | 0.384, 0.329, 0.337% | tt | at most 1.5% | met |
+| mismatch_source | the same, source | 0.516% | tt | at most 1.5% | met |
+| pd_current | VDDA current in power-down, pd from VDDD | 10.9 nA | ff_hot | at most 200 nA | met |
+| supply_current | VDDA current, outputs on | 86.5 uA | tt | at most 130 uA | met |
 | output_typical | largest deviation from 10 uA | 1.00% | tt | at most 5% | met |
 | output_compliance | change at the compliance edge | 0.156% | ff_hot, 105 C, 1.98 V | at most 1% | met |
 | core_stability | core settling after a 0.1 V step | 0.12 us | ss_cold | at most 2 us | met |
@@ -94,8 +96,9 @@ figure's minimum, typical and maximum.
 | dip_recovery (project) | recovery after VDDA dips to 1.0 V for 10 us | 11.25 us | ss_cold | at most 20 us | met |
 | wakeup_droop_release (project) | wake-up with the droop starting 0.1 us after the release | 11.25 us | ss_cold | at most 20 us | met |
 | wakeup_floor (project) | wake-up with VDDA at the droop's floor throughout | 11.23 us | ss_cold | at most 20 us | met |
-| core_ok_pass (project) | VDDA at which core_ok rises on a slow ramp | 1.435 V | ss_cold | at most 1.47 V | met |
-| core_ok_hysteresis (project) | pass less dropout | 77.3 mV | ff_hot | at least 40 mV | met |
+| core_ok_pass (project) | VDDA at which core_ok rises on a slow ramp | 1.439 V | ss_cold | at most 1.47 V | met |
+| core_ok_hysteresis (project) | pass less dropout | 56.5 mV | ss_cold | at least 40 mV | met |
+| core_ok_powerup (project) | VDDA at which core_ok first rises on a slow power-up, 40 mismatch samples a corner at -40 C | 1.486 V | ss_cold, -40 C | at most 1.62 V | met |
 | logic_bench | sequencer bench, with reset test | 0 errors | RTL | 0 | met |
 | flow_setup_slack, flow_hold_slack | routed sequencer | 9.05 ns, 0.143 ns | flow | at least 0 | met |
 | flow_violations | router and DRC violations | 0 | flow | 0 | met |
