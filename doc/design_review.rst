@@ -328,7 +328,7 @@ clean-clone CI run that the README names, on the extracted core.
      - The new cases share the wake bench's transient and the wake case's settled
        reference (five macros in one run); the README has a table of each bench's CI
        time.
-     - The clean-clone CI run and its time in the README: 2941 s, over the 45 minutes
+     - The clean-clone CI run and its time in the README: 3211 s, over the 45 minutes
        planned, so the CI time stays open in ``signoff/pending``. The start-up
-       bench's 1 ms ramps set it (about 33 minutes a corner, starting about 12 minutes
+       bench's 1 ms ramps set it (about 35 minutes a corner, starting about 14 minutes
        in).

@@ -262,20 +262,19 @@ With the kit's mismatch on the extracted core, core_ok never rose as VDDA climbe
 and 29, tt sample 29; powerup_ok bench, ``signoff sim`` on the extracted core), so the
 bypass never opened and the outputs stayed unfiltered. The other samples passed at up
 to 1.595 V. The comparator pulled hd up with 1.25 times the replica feed's current
-against a sink of the feed's size. Its devices ran near weak inversion at about 1.25 uA,
-where the two pairs mismatch by about 5% in current at -40 C, and the uncascoded sink's
-higher drain voltage cost about 12% more: with hd held at VDDA/2 and VDDA at 1.62 V,
-the ratio of pull-up to sink was 1.09 on average at ss, -40 C with a sigma of 0.061 and
-a lowest of 1.003 over 40 samples (schematic). No bench had run the detector with mismatch, and the mismatch bench's pd
-release trips core_ok in the start-up transient, where its hysteresis holds it.
-*Fix:* the pull-up is twice the feed's current (xhpd 4.7 um, xhcu 9.4 um), the feed and
-the sink are 7.5/2 um at about 2.5 uA, the margin resistor is 82 kOhm (10 bars of
-7.31 um) and the hysteresis pull-up 1.1 um wide. The same ratio is now 1.52 on average with
-a sigma of 0.062 and a lowest of 1.42 (schematic), and all 80 samples of the power-up
-bench at tt and ss_cold, -40 C pass at 1.405 to 1.486 V with a sigma of 18 mV
-(extracted). The
-powerup_ok bench and its row core_ok_powerup keep the case in CI, at -40 C at every
-locked corner.
+against a sink of the feed's size. Its devices ran near weak inversion at about
+1.25 uA, where the two pairs mismatch by about 5% in current at -40 C, and the
+uncascoded sink's higher drain voltage cost about 12% more: with hd held at VDDA/2 and
+VDDA at 1.62 V, the ratio of pull-up to sink was 1.09 on average at ss, -40 C with a
+sigma of 0.061 and a lowest of 1.003 over 40 samples (schematic). No bench had run the
+detector with mismatch, and the mismatch bench's pd release trips core_ok in the
+start-up transient, where its hysteresis holds it. *Fix:* the pull-up is twice the
+feed's current (xhpd 4.7 um, xhcu 9.4 um), the feed and the sink are 7.5/2 um at about
+2.5 uA, the margin resistor is 82 kOhm (10 bars of 7.31 um) and the hysteresis pull-up
+1.1 um wide. The same ratio is now 1.52 on average with a sigma of 0.062 and a lowest
+of 1.42 (schematic), and all 80 samples of the power-up bench at tt and ss_cold, -40 C
+pass at 1.405 to 1.486 V with a sigma of 18 mV (extracted). The powerup_ok bench and
+its row core_ok_powerup keep the case in CI, at -40 C at every locked corner.
 
 **Longer pseudo-transient steps voided the noise bench.**
 To shorten the noise bench's operating point, steps of 3 and 5 us were tried; the

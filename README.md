@@ -59,21 +59,20 @@ full-headroom current. On nominal devices it passes as VDDA rises through 1.27 t
 1.46 V over the corners and crossings, under the wake-up's 1.52 V droop floor, and
 drops out 51 to 67 mV lower, so a supply dip or a slow ramp closes the bypass and
 restarts the count. The detector's mismatch spreads the pass with a sigma of about
-18 mV: 120 fixed-seed samples at -40 C pass at 1.405 to 1.486 V on the extracted core. Its dropout still lies under the VDDA at which the
-P cascode bias first leaves 0.5% of its value (see `doc/crossings.rst` and
-`signoff/pending`).
+18 mV: 120 fixed-seed samples at -40 C pass at 1.405 to 1.486 V on the extracted core.
+Its dropout still lies under the VDDA at which the P cascode bias first leaves 0.5% of
+its value (see `doc/crossings.rst` and `signoff/pending`).
 
 ## Results
 
 The figures below come from the extracted layout of invela_core (Magic extraction with
 capacitance, kit models) in `signoff run signoff/invela.toml` and `signoff run
 signoff/invela_core.toml`, which `.ci/run` made on a clean clone of commit 29e46af with
-an empty HOME. Each is the
-worst of the three corners tt, ss_cold and ff_hot unless the row says otherwise. The
-bypass rows come from the filter bench, which simulates the noise_filter schematic
-alone, the model's rows from its block runs (schematics) against the extracted macro,
-and the logic rows from the RTL and the routed sequencer. The datasheet has every
-figure's minimum, typical and maximum.
+an empty HOME. Each is the worst of the three corners tt, ss_cold and ff_hot unless the
+row says otherwise. The bypass rows come from the filter bench, which simulates the
+noise_filter schematic alone, the model's rows from its block runs (schematics) against
+the extracted macro, and the logic rows from the RTL and the routed sequencer. The
+datasheet has every figure's minimum, typical and maximum.
 
 | Row | What it measures | Worst figure | Where | Limit | Status |
 |---|---|---|---|---|---|
@@ -171,41 +170,40 @@ LVS and its own noise row):
 
 `.ci/run` installs what the tests need and calls `make test`, which runs the unit tests
 beside the sign-off of both configurations. On 8 cores the clean-clone run of commit
-3b1f8f2 with an empty HOME took 2941 s, about 49 minutes (315 unit tests passed, both
-configurations SIGNOFF PASS, the stretch rows printed as unmet); the run of commit
-837eca4, with the unit tests before the sign-off, took 2948 s. The commits after
-3b1f8f2 change documents, the unit tests' shared helper and an error path of the
-supply-rejection bench, which CI does not run; the 315 unit tests pass on them (run in
-the working tree, not on a clean clone). That is over the 45
-minutes planned, and it is listed in `signoff/pending`. The extracted start-up ramps
-set it: signoff starts benches in the order of the locked rows, so the start-up bench
-begins about 12 minutes in, and each of its three 1 ms ramps then takes about 33
-minutes beside the other runs. The times of each bench in the run of commit 3b1f8f2,
-from the file times of its run folders (start and end in minutes after the sign-off
-began; a run's time includes waiting for the other runs' cores):
+301fd5b with an empty HOME took 3211 s, about 54 minutes (315 unit tests passed, both
+configurations SIGNOFF PASS, the stretch rows printed as unmet), and gave every figure
+of the run of commit 29e46af that the results table names. That is over the 45 minutes
+planned, and it is listed in `signoff/pending`. The extracted start-up ramps set it:
+signoff starts benches in the order of the rows, so the start-up bench begins about
+14 minutes in, and each of its three 1 ms ramps then takes about 35 minutes beside the
+other runs. The power-up row comes last, so its 120 short runs fill the cores beside
+the ramps. The times of each bench in the run of commit 301fd5b, from the file times
+of its run folders (start and end in minutes after the sign-off began; a run's time
+includes waiting for the other runs' cores):
 
 | Bench | Runs | Longest run, min | Start, min | End, min |
 |---|---|---|---|---|
-| noise | 3 | 0.7 | 0.0 | 0.7 |
-| wake (three cases, five macros) | 3 | 24.0 | 0.0 | 24.0 |
-| gm | 18 | 1.1 | 0.0 | 3.7 |
-| supply | 3 | 2.0 | 3.0 | 5.2 |
-| mismatch | 30 | 0.7 | 3.4 | 8.3 |
-| pd | 1 | 0.3 | 7.9 | 8.2 |
-| idd | 1 | 0.7 | 8.0 | 8.7 |
-| dc | 13 | 1.4 | 8.1 | 11.9 |
-| step | 3 | 3.7 | 10.6 | 15.0 |
-| startup | 3 | 32.9 | 11.9 | 47.0 |
-| model | 3 | 0.9 | 14.3 | 15.9 |
-| seq_bench | 1 | 0.1 | 15.8 | 15.8 |
-| flow | 1 | 1.6 | 15.8 | 17.4 |
-| filter | 3 | 0.1 | 15.9 | 16.2 |
-| thresholds | 3 | 1.5 | 16.2 | 19.2 |
-| dip | 3 | 13.5 | 18.9 | 34.8 |
+| noise | 3 | 0.9 | 0.0 | 0.9 |
+| wake (three cases, five macros) | 3 | 25.7 | 0.0 | 25.7 |
+| gm | 18 | 1.3 | 0.0 | 4.5 |
+| supply | 3 | 2.4 | 3.7 | 6.4 |
+| mismatch | 30 | 0.9 | 4.2 | 9.9 |
+| pd | 1 | 0.3 | 9.5 | 9.8 |
+| idd | 1 | 0.9 | 9.6 | 10.4 |
+| dc | 13 | 1.6 | 9.7 | 13.9 |
+| step | 3 | 3.3 | 12.8 | 16.8 |
+| startup | 3 | 35.2 | 13.8 | 50.8 |
+| model | 3 | 0.8 | 16.5 | 18.0 |
+| seq_bench | 1 | 0.0 | 17.5 | 17.5 |
+| flow | 1 | 1.7 | 17.5 | 19.2 |
+| filter | 3 | 0.1 | 18.0 | 18.1 |
+| thresholds | 3 | 1.6 | 18.1 | 21.2 |
+| dip | 3 | 13.8 | 20.7 | 37.3 |
+| powerup_ok (40 samples at each corner) | 120 | 0.9 | 25.6 | 48.0 |
 
-The macro's three planted faults took 85 s after its rows, and the drawn core's
-configuration (DRC 42 s, LVS 14 s, extraction 13 s, its noise row 58 s and its two
-faults 35 s) ran beside it. The unit tests took 446 s beside the sign-off.
+The macro's three planted faults took 110 s after its rows, and the drawn core's
+configuration (DRC 61 s, LVS 14 s, extraction 12 s, its noise row 67 s and its two
+faults 48 s) ran beside it. The unit tests took 567 s beside the sign-off.
 
 Run the shortest benches at the sixteen crossing corners, outside CI (about an hour
 with four runs at once on the schematic); the results, core_ok's thresholds among them,
