@@ -60,8 +60,8 @@ xhpd hg hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=4.7 l=2 ad=1.36 as=1.36 pd=9.98 p
 * Comparator: the replica feed's current against a sink of the feed's size on vgr
 * The pull-up is twice the feed's current, so core_ok passes once the feed carries half
 * its full-headroom current and is held once through by 0.23 times more. The factor of
-* 2 leaves room for the pairs' mismatch, about 5% at -40 C, and for the sink's higher
-* drain voltage, which costs about 20% at ss, -40 C.
+* 2 leaves room for the pairs' mismatch, about 4% sigma at -40 C, and for the sink's
+* higher drain voltage, which costs about 24% at ss, -40 C, 1.62 V.
 xhcu hd hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=9.4 l=2 ad=2.73 as=2.73 pd=19.38 ps=19.38
 xhch hh hg VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.1 l=2 ad=0.32 as=0.32 pd=2.78 ps=2.78
 xhcs hd hdb hh VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
